@@ -1,0 +1,1 @@
+"""Generators, writers and measurements of the iris-pad I/O library."""
