@@ -1,0 +1,46 @@
+# iris-pad: views into build/, tests and sign-off
+
+PYTHON ?= python3
+CELLS := iris_clamp_finger
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all gds lef extracted template views test unit signoff clean
+
+all: gds lef template extracted
+
+gds: $(GDS)
+lef: $(LEF)
+extracted: $(EXTRACTED)
+template: build/template.toml
+
+build/gds/%.gds: iris/*.py iris/template.toml
+	$(PYTHON) -m iris.build --out build/gds $*
+
+build/lef/%.lef: build/gds/%.gds iris/*.py
+	$(PYTHON) -m iris.views lef $* --out build/lef
+
+build/template.toml: iris/template.py
+	@mkdir -p build
+	$(PYTHON) -m iris.template --out $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/iris.toml
+	signoff extract signoff/iris.toml $*
+
+# copy rebuilt LEF and template over the committed ones
+views: lef template
+	cp $(LEF) lef/
+	cp build/template.toml iris/template.toml
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/iris.toml
+
+clean:
+	rm -rf build
