@@ -52,13 +52,15 @@ Running it
 
 .. code-block:: console
 
-   $ python3 -m iris.stress --netlist build/extracted/iris_clamp_lv.spice \
-         --deck benches/steady.sp --raw steady_op.raw
-   max_pair_v = 1.104512
-   worst pair: xdut.x1.xm3 ds 1.104512 V
-   rated: 300 devices of sg13_lv_nmos sg13_lv_pmos
+   $ python3 -m iris.stress --netlist $SIGNOFF_NETLIST --deck benches/finger_steady.sp \
+         --raw $SIGNOFF_DIR/finger_steady_op.raw
+   max_pair_v = 1.200108
+   worst pair: xdut.x28 ds 1.200108 V
+   rated: 60 devices of sg13_lv_nmos sg13_lv_pmos
 
-(The figures above show the format, not a result.) Only the first line has the
+This is the ``post`` step of the ``finger_steady`` bench, which ``signoff run`` starts after
+each ngspice run. The lines above are its output at ss with vddio at 3.6 V, in the whole run
+that ``.ci/run`` made on a clean clone of commit bd6d03c. Only the first line has the
 ``name = number`` form that signoff reads, and ``--name`` changes its name.
 ``--all`` adds a line per device with its six pairs. ``--models sg13_hv_nmos
 sg13_hv_pmos`` rates another set of models in place of the default, which is

@@ -20,6 +20,7 @@ def write_cell(name, folder):
     path = folder / f"{name}.gds"
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write(str(path), options)
     return path, cell.bbox()
 

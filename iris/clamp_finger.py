@@ -1,7 +1,5 @@
 """iris_clamp_finger: three sg13_lv_nmos in series, each in its own isolated PWell."""
 
-import klayout.db as db
-
 from iris import pcells
 from iris.layers import METAL2, METAL2_PIN, METAL2_TEXT, PR_BOUNDARY
 from iris.pcells import Pen
@@ -27,12 +25,10 @@ PINS = {
 
 
 def build(layout, fingers=FINGERS, finger_width=FINGER_WIDTH):
-    library = pcells.load()
+    pcells.load()
     cell = layout.create_cell(NAME)
-    level = layout.create_cell("iso_nmos", pcells.LIBRARY, {"fingers": fingers, "finger_width": finger_width})
-    probe = db.Layout()
-    frame = pcells.draw_iso_nmos(probe, probe.create_cell("probe"), fingers, finger_width)
-    del library, probe
+    level = pcells.create(layout, "iso_nmos", fingers=fingers, finger_width=finger_width)
+    frame = pcells.measure_iso_nmos(fingers, finger_width)
 
     margin = EDGE + GUARD_WIDTH + GUARD_GAP
     pitch = round(frame.height - pcells.RING_WIDTH, 3)

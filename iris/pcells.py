@@ -101,11 +101,10 @@ class IsoNmosFrame:
     source_bus: tuple
     drain_bus: tuple
     gate_pad: tuple
-    ring_bottom: tuple
     ring_top: tuple
 
 
-def iso_nmos_frame(fingers, finger_width, activ_width):
+def iso_nmos_frame(finger_width, activ_width):
     tap_outer = TAP_GAP + TAP_WIDTH
     inner_left = -(tap_outer + RING_GAP)
     inner_right = activ_width - inner_left
@@ -130,21 +129,33 @@ def iso_nmos_frame(fingers, finger_width, activ_width):
         source_bus=at(-tap_outer, bottom_tap[0], activ_width + tap_outer, bottom_tap[1]),
         drain_bus=at(0.0, finger_width + 0.85, activ_width, finger_width + 1.35),
         gate_pad=at(-1.0, finger_width + 0.31, -0.71, finger_width + 0.61),
-        ring_bottom=(0.0, 0.0, round(width, 3), RING_WIDTH),
         ring_top=(0.0, round(height - RING_WIDTH, 3), round(width, 3), round(height, 3)),
     )
 
 
-def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
-    """sg13_lv_nmos in its own isolated PWell: ptap1 inside tied to the source, NWell and nBuLay ring tied by ntap1."""
+def _kit_nmos(layout, fingers, finger_width, length):
     if fingers < 2 or fingers % 2:
         raise ValueError("the finger count must be even, so that both outer strips are sources")
     device = kit_device(layout, "nmos", w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
     activ = device.bbox_per_layer(layout.layer(*ACTIV))
     if activ.left != 0 or activ.bottom != 0 or activ.height() != um(finger_width):
         raise RuntimeError(f"nmos drew its Activ at {activ}")
-    activ_width = activ.width() / 1000
-    frame = iso_nmos_frame(fingers, finger_width, activ_width)
+    return device
+
+
+def measure_iso_nmos(fingers, finger_width, length=0.13):
+    """The frame of an isolated NMOS, without drawing it."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    device = _kit_nmos(scratch, fingers, finger_width, length)
+    return iso_nmos_frame(finger_width, device.bbox_per_layer(scratch.layer(*ACTIV)).width() / 1000)
+
+
+def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
+    """sg13_lv_nmos in its own isolated PWell: ptap1 inside tied to the source, NWell and nBuLay ring tied by ntap1."""
+    device = _kit_nmos(layout, fingers, finger_width, length)
+    activ_width = device.bbox_per_layer(layout.layer(*ACTIV)).width() / 1000
+    frame = iso_nmos_frame(finger_width, activ_width)
     pen = Pen(layout, cell, (frame.device_x, frame.device_y))
     pen.place(device, 0, 0)
 
@@ -256,6 +267,14 @@ class IrisLibrary(db.Library):
         self.layout().register_pcell("iso_nmos", IsoNmos())
         self.layout().register_pcell("guard_ring", GuardRing())
         self.register(LIBRARY)
+
+
+def create(layout, name, **params):
+    """One of our PCells in a layout. KLayout only logs an error in a PCell and leaves the cell empty, so we raise."""
+    cell = layout.create_cell(name, LIBRARY, params)
+    if cell is None or cell.bbox().empty() or cell.bbox().area() == 0:
+        raise RuntimeError(f"PCell {name} with {params} drew nothing")
+    return cell
 
 
 def load():
