@@ -50,6 +50,11 @@ stay reverse biased in every state. Note that the isolation junction then sees u
 (PWell of the bottom level against the ring). It is not a terminal pair of a thin-oxide device,
 and the kit's isolbox PCell states a breakdown voltage of 10.8 V for it.
 
+We draw the ring from NWell, nBuLay and ntap1 strips rather than from the kit's isolbox PCell.
+In a trial with ``signoff extract`` on a 6 x 6 um isolbox with its contact ring (cont_ring O),
+the extractor left the NWell as a floating node apart from the ring's metal, while ntap1 strips
+tie it as LVS expects.
+
 Between levels a Metal2 plate joins one level's drain bus to the next level's source bus, so
 the only crossing of a ring is on Metal2. A ptap1 guard ring around the whole finger is tied
 to S, which also ties the substrate. The finger measures 18.18 x 29.09 um (528.86 um2).
