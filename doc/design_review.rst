@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of iris-pad was reviewed before any design work by reviewers who had only the
-requirements and the plan. They worked concrete cases and reported faults with their failing
-cases. The table keeps what they found, how the plan was changed, and which test or run covers
-each case. A cover that does not exist yet is named by its row on ``signoff/pending``.
+The table below carries the findings of the plan's design review, as the document "Design
+review of the iris-pad plan" records them, in our own words. Its reviewers had only the
+requirements and the plan, worked concrete cases and reported faults with their failing cases.
+For each case the table gives how the plan was changed and which test or run covers it. A
+cover that does not exist yet is named by its row on ``signoff/pending``.
 
 Review of the plan
 ------------------
