@@ -59,6 +59,12 @@ Between levels a Metal2 plate joins one level's drain bus to the next level's so
 the only crossing of a ring is on Metal2. A ptap1 guard ring around the whole finger is tied
 to S, which also ties the substrate. The finger measures 18.18 x 29.09 um (528.86 um2).
 
+Fingers abut on their boundary. The outer 0.3 um of each side carries no metal, so two
+neighbours keep 0.6 um between their guard rings and their Metal2. As a study for the tile, an
+array of 2 x 2 fingers with a fifth one mirrored beside them was run through the kit's
+KLayout deck (``run_drc.py`` with main and extra rules, density off) and gave no violation.
+That array is not part of the sign-off yet. The clamp tile will carry the real arrangement.
+
 Sizing
 ------
 
