@@ -25,7 +25,6 @@ PINS = {
 
 
 def build(layout, fingers=FINGERS, finger_width=FINGER_WIDTH):
-    pcells.load()
     cell = layout.create_cell(NAME)
     level = pcells.create(layout, "iso_nmos", fingers=fingers, finger_width=finger_width)
     frame = pcells.measure_iso_nmos(fingers, finger_width)

@@ -10,8 +10,6 @@ from iris.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, NBULAY, NWELL, VIA
 LIBRARY = "IRIS"
 
 # rule values used below, from the SG13G2 layout rules
-CONT_SIZE = 0.16
-CONT_SPACE = 0.18
 VIA1_SIZE = 0.19
 VIA1_SPACE = 0.22
 TAP_WIDTH = 0.36
@@ -36,9 +34,6 @@ class Pen:
         self.layout = layout
         self.cell = cell
         self.dx, self.dy = origin
-
-    def moved(self, dx, dy):
-        return Pen(self.layout, self.cell, (self.dx + dx, self.dy + dy))
 
     def rect(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -75,7 +70,7 @@ def _positions(low, high, size, space):
 
 def kit_device(layout, name, **params):
     kit.load_device_library()
-    return layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+    return layout.create_cell(name, "SG13_dev", params)
 
 
 def tap(pen, kind, x1, y1, x2, y2):
@@ -271,6 +266,7 @@ class IrisLibrary(db.Library):
 
 def create(layout, name, **params):
     """One of our PCells in a layout. KLayout only logs an error in a PCell and leaves the cell empty, so we raise."""
+    load()
     cell = layout.create_cell(name, LIBRARY, params)
     if cell is None or cell.bbox().empty() or cell.bbox().area() == 0:
         raise RuntimeError(f"PCell {name} with {params} drew nothing")

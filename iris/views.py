@@ -11,7 +11,6 @@ PIN_TABLES = {
 
 
 def write_cell_lef(name, out_folder, gds_folder=Path("build/gds")):
-    out_folder.mkdir(parents=True, exist_ok=True)
     out = out_folder / f"{name}.lef"
     lef.write_lef(gds_folder / f"{name}.gds", name, PIN_TABLES[name], out)
     return out

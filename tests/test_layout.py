@@ -97,7 +97,6 @@ def test_cut_positions_fill_and_centre():
 
 
 def test_guard_ring_refuses_other_kinds():
-    pcells.load()
     layout = db.Layout()
     with pytest.raises(RuntimeError):
         pcells.create(layout, "guard_ring", kind="nokit_tap")
