@@ -1,7 +1,10 @@
 # iris-pad: views into build/, tests and sign-off
 
 PYTHON ?= python3
-CELLS := iris_clamp_finger
+CELLS := $(shell $(PYTHON) -m iris.build --list)
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: $(PYTHON) -m iris.build --list printed none)
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -16,13 +19,13 @@ lef: $(LEF)
 extracted: $(EXTRACTED)
 template: build/template.toml
 
-build/gds/%.gds: iris/*.py iris/template.toml
+build/gds/%.gds: iris/*.py iris/cells/*.py iris/template.toml
 	$(PYTHON) -m iris.build --out build/gds $*
 
-build/lef/%.lef: build/gds/%.gds iris/*.py
-	$(PYTHON) -m iris.views lef $* --out build/lef
+build/lef/%.lef: build/gds/%.gds iris/*.py iris/views/*.py
+	$(PYTHON) -m iris.views lef $* --out build/lef --gds build/gds
 
-build/template.toml: iris/template.py
+build/template.toml: iris/template.py iris/lef.py iris/layers.py
 	@mkdir -p build
 	$(PYTHON) -m iris.template --out $@
 

@@ -52,7 +52,7 @@ Running it
 
 .. code-block:: console
 
-   $ python3 -m iris.stress --netlist $SIGNOFF_NETLIST --deck benches/finger_steady.sp \
+   $ python3 -m iris.measure.stress --netlist $SIGNOFF_NETLIST --deck benches/finger_steady.sp \
          --raw $SIGNOFF_DIR/finger_steady_op.raw
    max_pair_v = 1.200108
    worst pair: xdut.x28 ds 1.200108 V
@@ -65,7 +65,7 @@ that ``.ci/run`` made on a clean clone of commit bd6d03c. Only the first line ha
 ``--all`` adds a line per device with its six pairs. ``--models sg13_hv_nmos
 sg13_hv_pmos`` rates another set of models in place of the default, which is
 how the hv reference clamp will be rated. The same measurement is
-``iris.stress.measure(netlist, deck, raw, models)`` in Python.
+``iris.measure.stress.measure(netlist, deck, raw, models)`` in Python.
 
 The command exits with status 1, an ``error:`` line on stderr and no figure
 when:
@@ -137,7 +137,7 @@ the repository root with ngspice 45 and the kit's typical models
    $ cp tests/cases/stress_hand_tb.cir tests/cases/stress_hand_stack.spice build/overstress/
    $ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/overstress/
    $ (cd build/overstress && PDK=ihp-sg13g2 ngspice -b stress_hand_tb.cir)
-   $ python3 -m iris.stress --netlist tests/cases/stress_hand_stack.spice \
+   $ python3 -m iris.measure.stress --netlist tests/cases/stress_hand_stack.spice \
          --deck tests/cases/stress_hand_tb.cir \
          --raw build/overstress/stress_hand_op.raw --all
 

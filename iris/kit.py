@@ -7,13 +7,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+class KitError(Exception):
+    """The kit, or a tool that reads it, is not where it must be."""
+
+
 def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     kit = Path(pdk_root) / "ihp-sg13g2"
     if not kit.is_dir():
-        raise RuntimeError(f"no IHP SG13G2 kit under {pdk_root}")
+        raise KitError(f"no IHP SG13G2 kit under {pdk_root} (PDK_ROOT must name the folder that holds ihp-sg13g2)")
     return kit
 
 
@@ -23,6 +27,15 @@ def io_lef():
 
 def tech_lef():
     return kit_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def relative(path):
+    """A path as it may stand in a committed file: from the repository root, or its bare name outside it."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.name
 
 
 def load_device_library():

@@ -1,49 +1,43 @@
-"""GDS layer numbers of the IHP SG13G2 kit, as named in its layer table."""
+"""GDS layers of the IHP SG13G2 kit, named as in its layer table."""
+
+DRAWING = 0
+PIN = 2
+TEXT = 25
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 NBULAY = (32, 0)
-SUBSTRATE = (40, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL4_PIN = (50, 2)
-METAL4_TEXT = (50, 25)
-TEXT = (63, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-METAL5_PIN = (67, 2)
-METAL5_TEXT = (67, 25)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-TOPMETAL1_TEXT = (126, 25)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-TOPMETAL2_PIN = (134, 2)
-TOPMETAL2_TEXT = (134, 25)
 PR_BOUNDARY = (189, 4)
 
-PIN_OF = {
-    METAL1: (METAL1_PIN, METAL1_TEXT),
-    METAL2: (METAL2_PIN, METAL2_TEXT),
-    METAL3: (METAL3_PIN, METAL3_TEXT),
-    METAL4: (METAL4_PIN, METAL4_TEXT),
-    METAL5: (METAL5_PIN, METAL5_TEXT),
-    TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT),
-    TOPMETAL2: (TOPMETAL2_PIN, TOPMETAL2_TEXT),
+# routing layers bottom up, by their technology LEF names
+ROUTING = {
+    "Metal1": 8,
+    "Metal2": 10,
+    "Metal3": 30,
+    "Metal4": 50,
+    "Metal5": 67,
+    "TopMetal1": 126,
+    "TopMetal2": 134,
 }
+LOWER_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+TOP_METALS = ("TopMetal1", "TopMetal2")
+
+
+def drawing(name):
+    return (ROUTING[name], DRAWING)
+
+
+def pin(name):
+    return (ROUTING[name], PIN)
+
+
+def text(name):
+    return (ROUTING[name], TEXT)
+
+
+METAL1 = drawing("Metal1")
+METAL2 = drawing("Metal2")

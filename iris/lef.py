@@ -1,368 +1,286 @@
-"""LEF abstracts of iris-pad cells, written from their GDS."""
+"""Reading LEF files: the kit's I/O and technology LEF, and our own abstracts."""
 
-import argparse
-import os
 import re
-import sys
+from dataclasses import dataclass, field
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
-
-import klayout.db as db
-
-# LEF name and GDS layer number
-ROUTING_LAYERS = (
-    ("Metal1", 8),
-    ("Metal2", 10),
-    ("Metal3", 30),
-    ("Metal4", 50),
-    ("Metal5", 67),
-    ("TopMetal1", 126),
-    ("TopMetal2", 134),
-)
-DRAWING = 0
-PIN = 2
-TEXT = 25
-BOUNDARY = (189, 4)
-
-DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU", "OUTPUT TRISTATE")
-USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
-CLASSES = (
-    "BLOCK",
-    "BLOCK BLACKBOX",
-    "BLOCK SOFT",
-    "PAD",
-    "PAD INPUT",
-    "PAD OUTPUT",
-    "PAD INOUT",
-    "PAD POWER",
-    "PAD SPACER",
-    "PAD AREAIO",
-)
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-LEF_NAME = re.compile(r'[!-~]+')
-LEF_FORBIDDEN = set(';#"')
 
 
 class LefError(Exception):
     pass
 
 
-def _check_name(name, what):
-    if not isinstance(name, str) or not LEF_NAME.fullmatch(name) or LEF_FORBIDDEN & set(name):
-        raise LefError(f"{what} {name!r} is not a usable LEF name")
+BLOCK_KEYWORDS = {
+    "MACRO", "SITE", "PIN", "PORT", "OBS", "LAYER", "VIA", "VIARULE", "UNITS",
+    "PROPERTYDEFINITIONS", "NONDEFAULTRULE", "BEGINEXT",
+}
+TOKEN = re.compile(r'"[^"]*"|#.*|;|[^\s;"#]+')
 
 
-def _check_pins(pins):
-    if not hasattr(pins, "items"):
-        raise LefError(f"pin table {pins!r} is not a mapping")
-    table = {}
-    for name, entry in pins.items():
-        _check_name(name, "pin")
-        try:
-            direction, use = entry
-            direction = " ".join(direction.upper().split())
-            use = use.upper().strip()
-        except (TypeError, ValueError, AttributeError):
-            raise LefError(f"pin {name}: entry {entry!r} is not (direction, use)") from None
-        if direction not in DIRECTIONS:
-            raise LefError(f"pin {name}: direction {entry[0]!r} is not one of {', '.join(DIRECTIONS)}")
-        if use not in USES:
-            raise LefError(f"pin {name}: use {entry[1]!r} is not one of {', '.join(USES)}")
-        table[name] = (direction, use)
-    return table
+@dataclass
+class Statement:
+    tokens: list
+    line: int
+
+    @property
+    def keyword(self):
+        return self.tokens[0].upper()
 
 
-def _kit_sites():
-    from iris import kit
+@dataclass
+class Block:
+    keyword: str
+    name: str
+    line: int
+    statements: list = field(default_factory=list)
+    children: list = field(default_factory=list)
 
-    sites = {}
+    def find(self, keyword):
+        return [s for s in self.statements if s.keyword == keyword]
+
+    def blocks(self, keyword):
+        return [b for b in self.children if b.keyword == keyword]
+
+
+def _statements(text, path):
+    pending, start = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = [t for t in TOKEN.findall(line) if not t.startswith("#")]
+        for token in tokens:
+            if not pending and token != ";":
+                start = number
+            if token == ";":
+                if pending:
+                    yield Statement(pending, start), True
+                pending = []
+            else:
+                pending.append(token)
+
+        # Block openers and END carry no semicolon and end at the line end.
+        if pending and start == number and (
+            pending[0].upper() in BLOCK_KEYWORDS or pending[0].upper() == "END"
+        ):
+            yield Statement(pending, start), False
+            pending = []
+
+    if pending:
+        raise LefError(f"{path}:{start}: statement '{' '.join(pending[:4])}' has no ';'")
+
+
+def read_lef(path):
     try:
-        paths = (kit.io_lef(), kit.tech_lef())
-        texts = [path.read_text(errors="replace") for path in paths]
-    except (RuntimeError, OSError) as error:
-        raise LefError(f"cannot read the kit's sites ({error})") from None
-    for text in texts:
-        for match in re.finditer(r"^\s*SITE\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", text, re.M | re.S):
-            size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2))
-            if size:
-                sites[match.group(1)] = tuple(round(float(value) * 1000) for value in size.groups())
-    return sites
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LefError(f"cannot read {path}: {error.strerror}") from None
+    return parse(text, path)
 
 
-# Coordinates
-
-def _um(nm):
-    sign = "-" if nm < 0 else ""
-    return f"{sign}{abs(nm) // 1000}.{abs(nm) % 1000:03d}"
-
-
-class _Grid:
-    """Converts database units to whole nanometres and fails on anything finer."""
-
-    def __init__(self, dbu):
-        self.scale = dbu * 1000
-
-    def nm(self, value):
-        exact = value * self.scale
-        whole = round(exact)
-        if abs(exact - whole) > 1e-6:
-            raise LefError(f"coordinate {value * self.scale / 1000} um is off the 0.001 um grid")
-        return whole
-
-    def box(self, box):
-        return tuple(self.nm(value) for value in (box.left, box.bottom, box.right, box.top))
-
-    def points(self, polygon):
-        return tuple((self.nm(point.x), self.nm(point.y)) for point in polygon.each_point_hull())
-
-
-def _shape_lines(polygon, grid, indent):
-    # LEF polygons cannot carry holes, so a polygon with holes is split into convex pieces.
-    if polygon.holes():
-        pieces = [db.Polygon(piece) for piece in polygon.decompose_convex(db.Polygon.PO_horizontal)]
-    else:
-        pieces = [polygon]
-    lines = []
-    for piece in sorted(pieces, key=lambda item: _polygon_key(item, grid)):
-        if piece.is_box():
-            coords = grid.box(piece.bbox())
-            lines.append(f"{indent}RECT {' '.join(_um(value) for value in coords)} ;")
-        else:
-            coords = [_um(value) for point in grid.points(piece) for value in point]
-            lines.append(f"{indent}POLYGON {' '.join(coords)} ;")
-    return lines
-
-
-def _polygon_key(polygon, grid):
-    return grid.box(polygon.bbox()), grid.points(polygon)
-
-
-# GDS reading
-
-def _read_cell(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise LefError(f"{path}: not a GDS stream file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: cannot read ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{path}: no cell named {cell_name}")
-    return layout, cell
-
-
-def _layer_region(layout, cell, number, purpose):
-    index = layout.find_layer(number, purpose)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.shapes(index))
-
-
-def _labels(layout, cell, number):
-    # A text on the drawing purpose is refused rather than skipped, because it
-    # is almost always a port label placed on the wrong purpose.
-    index = layout.find_layer(number, DRAWING)
-    if index is not None:
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            raise LefError(
-                f"{cell.name}: label {shape.text.string!r} is on {number}/{DRAWING}, "
-                f"use {number}/{PIN} or {number}/{TEXT}"
-            )
-    found = []
-    for purpose in (PIN, TEXT):
-        index = layout.find_layer(number, purpose)
-        if index is None:
+def parse(text, path="<text>"):
+    """The block tree of a LEF text; path only names it in errors."""
+    root = Block("LIBRARY", str(path), 0)
+    stack = [root]
+    for statement, closed in _statements(text, path):
+        if closed:
+            stack[-1].statements.append(statement)
             continue
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            found.append((text.string, db.Point(text.x, text.y), purpose))
-    return found
 
+        if statement.keyword != "END":
+            name = statement.tokens[1] if len(statement.tokens) > 1 else ""
+            if statement.keyword in ("UNITS", "PROPERTYDEFINITIONS"):
+                name = ""
+            block = Block(statement.keyword, name, statement.line)
+            stack[-1].children.append(block)
+            stack.append(block)
+            continue
 
-def _cell_box(layout, cell, grid, gds_path):
-    # The boundary is taken from the cell's own shapes only, because subcells
-    # (kit devices, pad cells) carry prBoundary shapes of their own.
-    boundary = _layer_region(layout, cell, *BOUNDARY).merged()
-    if boundary.is_empty():
-        box = cell.bbox()
-        if box.empty():
-            raise LefError(f"{gds_path}: cell {cell.name} is empty")
-        source = "bounding box"
-    else:
-        if boundary.count() != 1 or not boundary[0].is_box():
-            raise LefError(f"{gds_path}: prBoundary of {cell.name} is not one rectangle")
-        box = boundary.bbox()
-        source = "prBoundary"
-    left, bottom, right, top = grid.box(box)
-    if left != 0 or bottom != 0:
-        raise LefError(
-            f"{gds_path}: {source} of {cell.name} starts at {_um(left)} {_um(bottom)}, not at 0 0"
-        )
-    return box, (right, top)
-
-
-# Abstract
-
-def build_lef(gds_path, cell_name, pins, site=None, cls="BLOCK"):
-    _check_name(cell_name, "cell")
-    table = _check_pins(pins)
-    cls = " ".join(str(cls).upper().split())
-    if cls not in CLASSES:
-        raise LefError(f"class {cls!r} is not one of {', '.join(CLASSES)}")
-
-    layout, cell = _read_cell(gds_path, cell_name)
-    grid = _Grid(layout.dbu)
-    box, size = _cell_box(layout, cell, grid, gds_path)
-
-    if site is not None:
-        _check_name(site, "site")
-        sites = _kit_sites()
-        if site not in sites:
-            raise LefError(f"site {site} is not defined by the kit (known: {', '.join(sorted(sites))})")
-        site_width, site_height = sites[site]
-        if size[1] != site_height or size[0] % site_width:
+        name = statement.tokens[1] if len(statement.tokens) > 1 else ""
+        if len(stack) == 1:
+            if name.upper() == "LIBRARY":
+                return root
+            raise LefError(f"{path}:{statement.line}: END {name} closes nothing")
+        block = stack.pop()
+        if block.keyword in ("PORT", "OBS"):
+            matches = name == ""
+        elif block.keyword in ("UNITS", "PROPERTYDEFINITIONS"):
+            matches = name.upper() == block.keyword
+        else:
+            matches = name == block.name
+        if not matches:
             raise LefError(
-                f"{cell_name}: size {_um(size[0])} by {_um(size[1])} does not fit site {site} "
-                f"({_um(site_width)} by {_um(site_height)})"
+                f"{path}:{statement.line}: END {name} does not close "
+                f"{block.keyword} {block.name} of line {block.line}"
             )
 
-    # Ports come from the cell's own labels. Labels inside subcells name the
-    # subcells' nets (kit diodes carry "anode" and "cathode"), so they are
-    # collected before flattening and never become pins.
-    labels = {number: _labels(layout, cell, number) for _, number in ROUTING_LAYERS}
-    cell.flatten(True)
-
-    ports = {}
-    obstructions = []
-    owners = {}
-    for layer_name, number in ROUTING_LAYERS:
-        metal = _layer_region(layout, cell, number, DRAWING) + _layer_region(layout, cell, number, PIN)
-        metal.min_coherence = True
-        metal = metal.merged()
-        if not metal.is_empty() and not metal.bbox().inside(box):
-            outside = grid.box((metal - db.Region(box)).bbox())
-            raise LefError(
-                f"{cell_name}: {layer_name} extends past the cell boundary "
-                f"({' '.join(_um(value) for value in outside)})"
-            )
-        polygons = sorted(metal.each(), key=lambda polygon: _polygon_key(polygon, grid))
-
-        # labels onto merged metal
-        used = set()
-        layer_labels = sorted(labels[number], key=lambda item: (item[0], item[1].x, item[1].y, item[2]))
-        for name, point, purpose in layer_labels:
-            where = f"label {name!r} on {layer_name} ({number}/{purpose}) at {_um(grid.nm(point.x))} {_um(grid.nm(point.y))}"
-            _check_name(name, "label")
-            if name not in table:
-                raise LefError(f"{cell_name}: {where} has no entry in the pin table")
-            hits = [
-                index
-                for index, polygon in enumerate(polygons)
-                if polygon.bbox().contains(point) and polygon.inside(point)
-            ]
-            if not hits:
-                raise LefError(f"{cell_name}: {where} is on no {layer_name} shape")
-            for index in hits:
-                owner = owners.setdefault((layer_name, index), name)
-                if owner != name:
-                    raise LefError(f"{cell_name}: {where} shorts to {owner!r} on one {layer_name} shape")
-                if index not in used:
-                    used.add(index)
-                    ports.setdefault(name, []).append((layer_name, polygons[index]))
-
-        layer_obstructions = [polygon for index, polygon in enumerate(polygons) if index not in used]
-        if layer_obstructions:
-            obstructions.append((layer_name, layer_obstructions))
-
-    missing = sorted(set(table) - set(ports))
-    if missing:
-        raise LefError(f"{cell_name}: no label in the cell for pin {', '.join(missing)}")
-
-    lines = [
-        f"# Generated by iris.lef from {os.fspath(gds_path)}; do not edit.",
-        "VERSION 5.8 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
-        f"MACRO {cell_name}",
-        f"  CLASS {cls} ;",
-        "  ORIGIN 0.000 0.000 ;",
-        f"  FOREIGN {cell_name} 0.000 0.000 ;",
-        f"  SIZE {_um(size[0])} BY {_um(size[1])} ;",
-        f"  SYMMETRY {'X Y R90' if site or cls.startswith('PAD') else 'X Y'} ;",
-    ]
-    if site is not None:
-        lines.append(f"  SITE {site} ;")
-
-    # one PORT per labelled polygon
-    for name in sorted(ports):
-        direction, use = table[name]
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        for layer_name, polygon in ports[name]:
-            lines += ["    PORT", f"      LAYER {layer_name} ;"]
-            lines += _shape_lines(polygon, grid, "        ")
-            lines.append("    END")
-        lines.append(f"  END {name}")
-
-    if obstructions:
-        lines.append("  OBS")
-        for layer_name, polygons in obstructions:
-            lines.append(f"    LAYER {layer_name} ;")
-            for polygon in polygons:
-                lines += _shape_lines(polygon, grid, "      ")
-        lines.append("  END")
-
-    lines += [f"END {cell_name}", "", "END LIBRARY", ""]
-    return "\n".join(lines)
+    if len(stack) > 1:
+        block = stack[-1]
+        raise LefError(f"{path}:{block.line}: {block.keyword} {block.name} is not closed")
+    return root
 
 
-def write_lef(gds_path, cell_name, pins, out_path, site=None, cls="BLOCK"):
-    text = build_lef(gds_path, cell_name, pins, site=site, cls=cls)
-    out = Path(out_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with out.open("w", encoding="ascii", newline="\n") as stream:
-        stream.write(text)
-    return out
+# Numbers
 
-
-# Command line
-
-def _parse_pin(value):
-    parts = value.split(":")
-    if len(parts) != 3 or not all(parts):
-        raise argparse.ArgumentTypeError(f"{value!r} is not NAME:DIRECTION:USE")
-    return parts[0], (parts[1], parts[2])
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m iris.lef", description="Write the LEF abstract of a GDS cell.")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    parser.add_argument("--pin", action="append", type=_parse_pin, default=[], metavar="NAME:DIRECTION:USE")
-    parser.add_argument("--site")
-    parser.add_argument("--class", dest="cls", default="BLOCK")
-    args = parser.parse_args(argv)
-
-    pins = {}
-    for name, entry in args.pin:
-        if name in pins and pins[name] != entry:
-            parser.error(f"pin {name} is given twice with different entries")
-        pins[name] = entry
-
+def to_dbu(token, dbu, path, line):
     try:
-        write_lef(args.gds, args.cell, pins, args.out, site=args.site, cls=args.cls)
-    except LefError as error:
-        print(f"iris.lef: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        value = Decimal(token) * dbu
+    except InvalidOperation:
+        raise LefError(f"{path}:{line}: '{token}' is not a number") from None
+    if value != value.to_integral_value():
+        raise LefError(f"{path}:{line}: {token} is finer than the database unit")
+    return int(value)
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def numbers(statement, count, dbu, path, shape):
+    values = statement.tokens[1:]
+    if len(values) != count:
+        raise LefError(f"{path}:{statement.line}: {statement.keyword} needs {shape}")
+    return [to_dbu(v, dbu, path, statement.line) for v in values]
+
+
+def single(block, keyword, dbu, path):
+    found = block.find(keyword)
+    if not found:
+        raise LefError(f"{path}:{block.line}: {block.keyword} {block.name} has no {keyword}")
+    return numbers(found[0], 1, dbu, path, "one number")[0]
+
+
+def size(block, dbu, path):
+    found = block.find("SIZE")
+    if not found:
+        raise LefError(f"{path}:{block.line}: {block.keyword} {block.name} has no SIZE")
+    tokens = found[0].tokens
+    if len(tokens) != 4 or tokens[2].upper() != "BY":
+        raise LefError(f"{path}:{found[0].line}: SIZE must read 'SIZE width BY height'")
+    return (to_dbu(tokens[1], dbu, path, found[0].line), to_dbu(tokens[3], dbu, path, found[0].line))
+
+
+def rects(block, dbu, path):
+    """(layer, (x1, y1, x2, y2)) of every RECT in the PORT and OBS blocks under block."""
+    shapes = []
+    layer = None
+    for statement in block.statements:
+        if statement.keyword == "LAYER":
+            if len(statement.tokens) != 2:
+                raise LefError(f"{path}:{statement.line}: LAYER needs one name")
+            layer = statement.tokens[1]
+        elif statement.keyword == "RECT":
+            values = statement.tokens[1:]
+            if len(values) == 6 and values[0].upper() == "MASK":
+                values = values[2:]
+            if len(values) != 4:
+                raise LefError(f"{path}:{statement.line}: RECT needs four numbers")
+            x1, y1, x2, y2 = (to_dbu(v, dbu, path, statement.line) for v in values)
+            if layer is None:
+                raise LefError(f"{path}:{statement.line}: RECT before any LAYER")
+            if x1 == x2 or y1 == y2:
+                raise LefError(f"{path}:{statement.line}: RECT has no area")
+            shapes.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+        elif statement.keyword in ("POLYGON", "VIA"):
+            raise LefError(f"{path}:{statement.line}: {statement.keyword} is not supported here")
+    for child in block.children:
+        shapes.extend(rects(child, dbu, path))
+    return shapes
+
+
+def named(root, keyword, name, path):
+    found = [b for b in root.blocks(keyword) if b.name == name]
+    if not found:
+        raise LefError(f"{path}: no {keyword} {name}")
+    if len(found) > 1:
+        raise LefError(f"{path}:{found[1].line}: {keyword} {name} is defined twice")
+    return found[0]
+
+
+# Technology LEF
+
+def spacings(block, dbu, path):
+    """All spacing values of a routing layer, SPACING statements and SPACINGTABLE."""
+    values = []
+    for statement in block.find("SPACING"):
+        values.append(to_dbu(statement.tokens[1], dbu, path, statement.line))
+    for statement in block.find("SPACINGTABLE"):
+        tokens = statement.tokens[1:]
+        if not tokens or tokens[0].upper() != "PARALLELRUNLENGTH":
+            raise LefError(f"{path}:{statement.line}: SPACINGTABLE must be PARALLELRUNLENGTH")
+        tokens = tokens[1:]
+        columns = 0
+        while columns < len(tokens) and tokens[columns].upper() != "WIDTH":
+            columns += 1
+        rows = tokens[columns:]
+        if columns == 0 or not rows or len(rows) % (columns + 2):
+            raise LefError(f"{path}:{statement.line}: garbled SPACINGTABLE")
+        for start in range(0, len(rows), columns + 2):
+            row = rows[start:start + columns + 2]
+            if row[0].upper() != "WIDTH":
+                raise LefError(f"{path}:{statement.line}: garbled SPACINGTABLE")
+            values.extend(to_dbu(v, dbu, path, statement.line) for v in row[2:])
+    if not values:
+        raise LefError(f"{path}:{block.line}: LAYER {block.name} has no spacing")
+    return values
+
+
+def read_tech(path, routing_layers, cut_layers):
+    root = read_lef(path)
+
+    units = root.blocks("UNITS")
+    database = units[0].find("DATABASE") if units else []
+    if not database or len(database[0].tokens) != 3 or database[0].tokens[1].upper() != "MICRONS":
+        raise LefError(f"{path}: no 'DATABASE MICRONS n' in UNITS")
+    try:
+        dbu = int(database[0].tokens[2])
+    except ValueError:
+        raise LefError(f"{path}:{database[0].line}: DATABASE MICRONS needs an integer") from None
+    if dbu <= 0:
+        raise LefError(f"{path}:{database[0].line}: DATABASE MICRONS must be positive")
+
+    grid = root.find("MANUFACTURINGGRID")
+    if not grid:
+        raise LefError(f"{path}: no MANUFACTURINGGRID")
+    grid = numbers(grid[0], 1, dbu, path, "one number")[0]
+
+    layers = {}
+    for name in routing_layers:
+        block = named(root, "LAYER", name, path)
+        direction = block.find("DIRECTION")
+        if not direction or len(direction[0].tokens) != 2 or direction[0].tokens[1].upper() not in (
+            "HORIZONTAL", "VERTICAL"
+        ):
+            raise LefError(f"{path}:{block.line}: LAYER {name} needs DIRECTION HORIZONTAL or VERTICAL")
+        values = spacings(block, dbu, path)
+        layers[name] = {
+            "direction": direction[0].tokens[1].upper(),
+            "pitch": single(block, "PITCH", dbu, path),
+            "offset": single(block, "OFFSET", dbu, path),
+            "width": single(block, "WIDTH", dbu, path),
+            "spacing": min(values),
+            "largest_spacing": max(values),
+        }
+        if layers[name]["pitch"] <= 0 or layers[name]["width"] <= 0:
+            raise LefError(f"{path}:{block.line}: LAYER {name} needs a positive PITCH and WIDTH")
+
+    cuts = {}
+    for name in cut_layers:
+        block = named(root, "LAYER", name, path)
+        enclosures = []
+        for statement in block.find("ENCLOSURE"):
+            values = [t for t in statement.tokens[1:] if t.upper() not in ("BELOW", "ABOVE")]
+            if len(values) != 2:
+                raise LefError(f"{path}:{statement.line}: ENCLOSURE needs two numbers")
+            enclosures.extend(to_dbu(v, dbu, path, statement.line) for v in values)
+        if not enclosures:
+            raise LefError(f"{path}:{block.line}: LAYER {name} has no ENCLOSURE")
+        cuts[name] = {"width": single(block, "WIDTH", dbu, path), "enclosure": max(enclosures)}
+
+    return {"dbu": dbu, "grid": grid, "layers": layers, "cuts": cuts}
+
+
+def site_size(root, name, dbu, path):
+    return size(named(root, "SITE", name, path), dbu, path)
+
+
+def sites(paths, dbu=1000):
+    """Width and height in database units of every SITE in the given LEF files."""
+    found = {}
+    for path in paths:
+        for block in read_lef(path).blocks("SITE"):
+            found[block.name] = size(block, dbu, path)
+    return found

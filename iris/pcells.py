@@ -5,39 +5,39 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from iris import kit
-from iris.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, NBULAY, NWELL, VIA1
+from iris.layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, NBULAY, NWELL, VIA1, pin, text
 
 LIBRARY = "IRIS"
 
 # rule values used below, from the SG13G2 layout rules
 VIA1_SIZE = 0.19
 VIA1_SPACE = 0.22
+VIA1_ENCLOSURE = 0.05
 TAP_WIDTH = 0.36
 TAP_GAP = 0.45
 RING_WIDTH = 1.05
 RING_GAP = 0.65
+RING_TAP_INSET = 0.24
 NBULAY_INSET = 0.40
 
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+# iso_nmos wiring: x from the device's left edge, y from the top of the fingers
+# (the source bus from the bottom of the fingers)
+SOURCE_BUS = (-0.5 - TAP_WIDTH, -0.5)
+DRAIN_BUS = (0.85, 1.35)
+GATE_PAD = (-1.0, 0.31, -0.71, 0.61)
+INNER_TOP = 0.9
 
 
 class Pen:
-    """Draws rectangles in um into one cell."""
+    """Draws rectangles in um into one cell, from an origin of its own."""
 
     def __init__(self, layout, cell, origin=(0.0, 0.0)):
         self.layout = layout
         self.cell = cell
-        self.dx, self.dy = origin
+        self.shift = db.DVector(*origin)
 
     def rect(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(box(x1 + self.dx, y1 + self.dy, x2 + self.dx, y2 + self.dy))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2).moved(self.shift))
 
     def cuts(self, layer, x1, y1, x2, y2, size, space, enclosure):
         """Fill a rectangle with a centred array of square cuts."""
@@ -46,16 +46,18 @@ class Pen:
                 self.rect(layer, x, y, x + size, y + size)
 
     def via1(self, x1, y1, x2, y2):
-        self.cuts(VIA1, x1, y1, x2, y2, VIA1_SIZE, VIA1_SPACE, 0.05)
+        self.cuts(VIA1, x1, y1, x2, y2, VIA1_SIZE, VIA1_SPACE, VIA1_ENCLOSURE)
 
     def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x + self.dx), um(y + self.dy))))
+        where = db.DTrans(db.DVector(x, y) + self.shift)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), where))
 
-    def label(self, text, layer, pin_layer, x1, y1, x2, y2):
-        self.rect(pin_layer, x1, y1, x2, y2)
-        index = self.layout.layer(*layer)
-        centre = db.Trans(um((x1 + x2) / 2 + self.dx), um((y1 + y2) / 2 + self.dy))
-        self.cell.shapes(index).insert(db.Text(text, centre))
+    def label(self, name, metal, x1, y1, x2, y2):
+        """A pin shape with its text, on a routing layer named as in the technology LEF."""
+        self.rect(pin(metal), x1, y1, x2, y2)
+        centre = db.DBox(x1, y1, x2, y2).moved(self.shift).center()
+        where = db.DTrans(db.DVector(centre.x, centre.y))
+        self.cell.shapes(self.layout.layer(*text(metal))).insert(db.DText(name, where))
 
 
 def _positions(low, high, size, space):
@@ -76,8 +78,8 @@ def kit_device(layout, name, **params):
 def tap(pen, kind, x1, y1, x2, y2):
     """A ptap1 or ntap1 of the kit covering one rectangle, with Metal1 over its whole area."""
     device = kit_device(pen.layout, kind, w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u")
-    drawn = device.bbox_per_layer(pen.layout.layer(*ACTIV))
-    if drawn != box(0, 0, x2 - x1, y2 - y1):
+    drawn = device.dbbox_per_layer(pen.layout.layer(*ACTIV))
+    if drawn != db.DBox(0, 0, x2 - x1, y2 - y1):
         raise RuntimeError(f"{kind} drew its Activ at {drawn} for {x2 - x1:.3f} x {y2 - y1:.3f} um")
     pen.place(device, x1, y1)
     pen.rect(METAL1, x1, y1, x2, y2)
@@ -103,9 +105,8 @@ def iso_nmos_frame(finger_width, activ_width):
     tap_outer = TAP_GAP + TAP_WIDTH
     inner_left = -(tap_outer + RING_GAP)
     inner_right = activ_width - inner_left
-    bottom_tap = (-0.5 - TAP_WIDTH, -0.5)
-    inner_bottom = bottom_tap[0] - RING_GAP
-    inner_top = finger_width + 0.9
+    inner_bottom = SOURCE_BUS[0] - RING_GAP
+    inner_top = finger_width + INNER_TOP
     device_x = -(inner_left - RING_WIDTH)
     device_y = -(inner_bottom - RING_WIDTH)
     width = inner_right - inner_left + 2 * RING_WIDTH
@@ -114,6 +115,7 @@ def iso_nmos_frame(finger_width, activ_width):
     def at(x1, y1, x2, y2):
         return (round(x1 + device_x, 3), round(y1 + device_y, 3), round(x2 + device_x, 3), round(y2 + device_y, 3))
 
+    pad_left, pad_bottom, pad_right, pad_top = GATE_PAD
     return IsoNmosFrame(
         width=round(width, 3),
         height=round(height, 3),
@@ -121,9 +123,9 @@ def iso_nmos_frame(finger_width, activ_width):
         device_y=round(device_y, 3),
         activ_width=activ_width,
         finger_width=finger_width,
-        source_bus=at(-tap_outer, bottom_tap[0], activ_width + tap_outer, bottom_tap[1]),
-        drain_bus=at(0.0, finger_width + 0.85, activ_width, finger_width + 1.35),
-        gate_pad=at(-1.0, finger_width + 0.31, -0.71, finger_width + 0.61),
+        source_bus=at(-tap_outer, SOURCE_BUS[0], activ_width + tap_outer, SOURCE_BUS[1]),
+        drain_bus=at(0.0, finger_width + DRAIN_BUS[0], activ_width, finger_width + DRAIN_BUS[1]),
+        gate_pad=at(pad_left, finger_width + pad_bottom, pad_right, finger_width + pad_top),
         ring_top=(0.0, round(height - RING_WIDTH, 3), round(width, 3), round(height, 3)),
     )
 
@@ -132,8 +134,8 @@ def _kit_nmos(layout, fingers, finger_width, length):
     if fingers < 2 or fingers % 2:
         raise ValueError("the finger count must be even, so that both outer strips are sources")
     device = kit_device(layout, "nmos", w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
-    activ = device.bbox_per_layer(layout.layer(*ACTIV))
-    if activ.left != 0 or activ.bottom != 0 or activ.height() != um(finger_width):
+    activ = device.dbbox_per_layer(layout.layer(*ACTIV))
+    if activ.left != 0 or activ.bottom != 0 or abs(activ.height() - finger_width) > layout.dbu / 2:
         raise RuntimeError(f"nmos drew its Activ at {activ}")
     return device
 
@@ -143,67 +145,65 @@ def measure_iso_nmos(fingers, finger_width, length=0.13):
     scratch = db.Layout()
     scratch.dbu = 0.001
     device = _kit_nmos(scratch, fingers, finger_width, length)
-    return iso_nmos_frame(finger_width, device.bbox_per_layer(scratch.layer(*ACTIV)).width() / 1000)
+    return iso_nmos_frame(finger_width, device.dbbox_per_layer(scratch.layer(*ACTIV)).width())
 
 
 def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
     """sg13_lv_nmos in its own isolated PWell: ptap1 inside tied to the source, NWell and nBuLay ring tied by ntap1."""
     device = _kit_nmos(layout, fingers, finger_width, length)
-    activ_width = device.bbox_per_layer(layout.layer(*ACTIV)).width() / 1000
+    activ_width = device.dbbox_per_layer(layout.layer(*ACTIV)).width()
     frame = iso_nmos_frame(finger_width, activ_width)
+    full = Pen(layout, cell)
     pen = Pen(layout, cell, (frame.device_x, frame.device_y))
     pen.place(device, 0, 0)
 
     # strips and gates of the kit's device
-    strips = sorted((shape.box for shape in device.shapes(layout.layer(*METAL1)).each()), key=lambda b: b.left)
-    gates = sorted((shape.box for shape in device.shapes(layout.layer(*GATPOLY)).each()), key=lambda b: b.left)
+    strips = sorted((shape.dbox for shape in device.shapes(layout.layer(*METAL1)).each()), key=lambda b: b.left)
+    gates = sorted((shape.dbox for shape in device.shapes(layout.layer(*GATPOLY)).each()), key=lambda b: b.left)
     if len(strips) != fingers + 1 or len(gates) != fingers:
         raise RuntimeError(f"nmos drew {len(strips)} strips and {len(gates)} gates for {fingers} fingers")
     w = finger_width
 
     # ptap1 around three sides, tied to the source bus
-    left_tap = -(TAP_GAP + TAP_WIDTH)
-    bottom = frame.source_bus[1] - frame.device_y
-    tap(pen, "ptap1", left_tap, bottom, activ_width - left_tap, -0.5)
-    tap(pen, "ptap1", left_tap, -0.5, -TAP_GAP, w)
-    tap(pen, "ptap1", activ_width + TAP_GAP, -0.5, activ_width - left_tap, w)
+    tap(full, "ptap1", *frame.source_bus)
+    tap(pen, "ptap1", -(TAP_GAP + TAP_WIDTH), SOURCE_BUS[1], -TAP_GAP, w)
+    tap(pen, "ptap1", activ_width + TAP_GAP, SOURCE_BUS[1], activ_width + TAP_GAP + TAP_WIDTH, w)
 
     # sources down to the bus, drains up on Metal2
-    strap_top = w + 1.35
+    strap_top = w + DRAIN_BUS[1]
     for index, strip in enumerate(strips):
-        x1, x2 = strip.left / 1000, strip.right / 1000
         if index % 2 == 0:
-            pen.rect(METAL1, x1, -0.5, x2, 0)
+            pen.rect(METAL1, strip.left, SOURCE_BUS[1], strip.right, 0)
         else:
-            centre = (x1 + x2) / 2
+            centre = strip.center().x
             pen.rect(METAL1, centre - 0.105, 0, centre + 0.105, w)
             pen.rect(METAL2, centre - 0.145, 0.05, centre + 0.145, strap_top)
             for y in _positions(0.1, w - 0.1, VIA1_SIZE, VIA1_SPACE):
                 pen.rect(VIA1, centre - 0.095, y, centre + 0.095, y + VIA1_SIZE)
-    pen.rect(METAL2, 0, w + 0.85, activ_width, strap_top)
+    full.rect(METAL2, *frame.drain_bus)
 
-    # gate bar with its contact row and a Via1 pad at the left end
-    first, last = gates[0].left / 1000, gates[-1].right / 1000
+    # gate bar with its contact row, and the Metal2 gate pad at its left end
+    first, last = gates[0].left, gates[-1].right
     for gate in gates:
-        pen.rect(GATPOLY, gate.left / 1000, w + 0.1, gate.right / 1000, w + 0.4)
+        pen.rect(GATPOLY, gate.left, w + 0.1, gate.right, w + 0.4)
     pen.rect(GATPOLY, first - 0.1, w + 0.3, last + 0.1, w + 0.62)
     for gate in gates:
-        centre = (gate.left + gate.right) / 2000
+        centre = gate.center().x
         pen.rect(CONT, centre - 0.08, w + 0.38, centre + 0.08, w + 0.54)
-    pen.rect(METAL1, -1.0, w + 0.33, last + 0.1, w + 0.59)
-    pen.rect(VIA1, -0.95, w + 0.365, -0.76, w + 0.555)
-    pen.rect(METAL2, -1.0, w + 0.31, -0.71, w + 0.61)
+    pen.rect(METAL1, GATE_PAD[0], w + GATE_PAD[1] + 0.02, last + 0.1, w + GATE_PAD[3] - 0.02)
+    full.via1(*frame.gate_pad)
+    full.rect(METAL2, *frame.gate_pad)
 
     # NWell ring over nBuLay, tied by ntap1
-    full = Pen(layout, cell)
-    ring_in = RING_WIDTH - 0.24
+    ring_in = RING_WIDTH - RING_TAP_INSET
     right = frame.width
     top = frame.height
+    inset = RING_TAP_INSET
     draw_frame(full, NWELL, RING_WIDTH, RING_WIDTH, right - RING_WIDTH, top - RING_WIDTH, RING_WIDTH)
-    tap(full, "ntap1", 0.24, 0.24, right - 0.24, ring_in)
-    tap(full, "ntap1", 0.24, top - ring_in, right - 0.24, top - 0.24)
-    tap(full, "ntap1", 0.24, ring_in, ring_in, top - ring_in)
-    tap(full, "ntap1", right - ring_in, ring_in, right - 0.24, top - ring_in)
+    tap(full, "ntap1", inset, inset, right - inset, ring_in)
+    tap(full, "ntap1", inset, top - ring_in, right - inset, top - inset)
+    tap(full, "ntap1", inset, ring_in, ring_in, top - ring_in)
+    tap(full, "ntap1", right - ring_in, ring_in, right - inset, top - ring_in)
     full.rect(NBULAY, NBULAY_INSET, NBULAY_INSET, right - NBULAY_INSET, top - NBULAY_INSET)
     return frame
 

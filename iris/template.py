@@ -8,20 +8,19 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
-from iris import kit
+from iris import kit, layers, lef
 
 OUT = kit.ROOT / "iris" / "template.toml"
 
 TILE_CELL = "sg13g2_IOPadIn"
 CORNER_CELL = "sg13g2_Corner"
 PAD_PIN = "pad"
-RAIL_LAYERS = ("TopMetal1", "TopMetal2")
-ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-LOWER_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+RAIL_LAYERS = layers.TOP_METALS
+ROUTING_LAYERS = tuple(layers.ROUTING)
+LOWER_METALS = layers.LOWER_METALS
 SIGNAL_LAYER = "Metal2"
 BIAS_LAYER = "Metal4"
 BIAS_CUTS = ("Via3", "Via4")
@@ -29,7 +28,7 @@ RULES_TITLE = "SG13G2 Layout Rules"
 
 # Policy numbers
 KEEPOUT = Decimal("3.0")
-KEEPOUT_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "Activ", "NWell")
+KEEPOUT_LAYERS = LOWER_METALS + ("Activ", "NWell")
 SIGNAL_SLOTS = (1, 2)
 BIAS_COUNT = 4
 BIAS_MARGIN = Decimal("1.0")
@@ -62,284 +61,21 @@ TAP_POLICY = {
 }
 
 
-class TemplateError(Exception):
+class TemplateError(lef.LefError):
     pass
 
 
-# LEF reading
-
-BLOCK_KEYWORDS = {
-    "MACRO", "SITE", "PIN", "PORT", "OBS", "LAYER", "VIA", "VIARULE", "UNITS",
-    "PROPERTYDEFINITIONS", "NONDEFAULTRULE", "BEGINEXT",
-}
-TOKEN = re.compile(r'"[^"]*"|#.*|;|[^\s;"#]+')
-
-
-@dataclass
-class Statement:
-    tokens: list
-    line: int
-
-    @property
-    def keyword(self):
-        return self.tokens[0].upper()
-
-
-@dataclass
-class Block:
-    keyword: str
-    name: str
-    line: int
-    statements: list = field(default_factory=list)
-    children: list = field(default_factory=list)
-
-    def find(self, keyword):
-        return [s for s in self.statements if s.keyword == keyword]
-
-    def blocks(self, keyword):
-        return [b for b in self.children if b.keyword == keyword]
-
-
-def _statements(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TemplateError(f"cannot read {path}: {error.strerror}") from None
-
-    pending, start = [], None
-    for number, line in enumerate(text.splitlines(), 1):
-        tokens = [t for t in TOKEN.findall(line) if not t.startswith("#")]
-        for token in tokens:
-            if not pending and token != ";":
-                start = number
-            if token == ";":
-                if pending:
-                    yield Statement(pending, start), True
-                pending = []
-            else:
-                pending.append(token)
-
-        # Block openers and END carry no semicolon and end at the line end.
-        if pending and start == number and (
-            pending[0].upper() in BLOCK_KEYWORDS or pending[0].upper() == "END"
-        ):
-            yield Statement(pending, start), False
-            pending = []
-
-    if pending:
-        raise TemplateError(f"{path}:{start}: statement '{' '.join(pending[:4])}' has no ';'")
-
-
-def read_lef(path):
-    root = Block("LIBRARY", str(path), 0)
-    stack = [root]
-    for statement, closed in _statements(path):
-        if closed:
-            stack[-1].statements.append(statement)
-            continue
-
-        if statement.keyword != "END":
-            name = statement.tokens[1] if len(statement.tokens) > 1 else ""
-            if statement.keyword in ("UNITS", "PROPERTYDEFINITIONS"):
-                name = ""
-            block = Block(statement.keyword, name, statement.line)
-            stack[-1].children.append(block)
-            stack.append(block)
-            continue
-
-        name = statement.tokens[1] if len(statement.tokens) > 1 else ""
-        if len(stack) == 1:
-            if name.upper() == "LIBRARY":
-                return root
-            raise TemplateError(f"{path}:{statement.line}: END {name} closes nothing")
-        block = stack.pop()
-        if block.keyword in ("PORT", "OBS"):
-            matches = name == ""
-        elif block.keyword in ("UNITS", "PROPERTYDEFINITIONS"):
-            matches = name.upper() == block.keyword
-        else:
-            matches = name == block.name
-        if not matches:
-            raise TemplateError(
-                f"{path}:{statement.line}: END {name} does not close "
-                f"{block.keyword} {block.name} of line {block.line}"
-            )
-
-    if len(stack) > 1:
-        block = stack[-1]
-        raise TemplateError(f"{path}:{block.line}: {block.keyword} {block.name} is not closed")
-    return root
-
-
 # Numbers
-
-def to_dbu(token, dbu, path, line):
-    try:
-        value = Decimal(token) * dbu
-    except InvalidOperation:
-        raise TemplateError(f"{path}:{line}: '{token}' is not a number") from None
-    if value != value.to_integral_value():
-        raise TemplateError(f"{path}:{line}: {token} is finer than the database unit")
-    return int(value)
-
 
 def um(value, dbu):
     return Decimal(value) / dbu
 
 
-def _numbers(statement, count, dbu, path, shape):
-    values = statement.tokens[1:]
-    if len(values) != count:
-        raise TemplateError(f"{path}:{statement.line}: {statement.keyword} needs {shape}")
-    return [to_dbu(v, dbu, path, statement.line) for v in values]
-
-
-def _single(block, keyword, dbu, path):
-    found = block.find(keyword)
-    if not found:
-        raise TemplateError(f"{path}:{block.line}: {block.keyword} {block.name} has no {keyword}")
-    return _numbers(found[0], 1, dbu, path, "one number")[0]
-
-
-def _size(block, dbu, path):
-    found = block.find("SIZE")
-    if not found:
-        raise TemplateError(f"{path}:{block.line}: {block.keyword} {block.name} has no SIZE")
-    tokens = found[0].tokens
-    if len(tokens) != 4 or tokens[2].upper() != "BY":
-        raise TemplateError(f"{path}:{found[0].line}: SIZE must read 'SIZE width BY height'")
-    return (to_dbu(tokens[1], dbu, path, found[0].line), to_dbu(tokens[3], dbu, path, found[0].line))
-
-
-def _rects(block, dbu, path):
-    """(layer, (x1, y1, x2, y2)) of every RECT in the PORT and OBS blocks under block."""
-    shapes = []
-    layer = None
-    for statement in block.statements:
-        if statement.keyword == "LAYER":
-            if len(statement.tokens) != 2:
-                raise TemplateError(f"{path}:{statement.line}: LAYER needs one name")
-            layer = statement.tokens[1]
-        elif statement.keyword == "RECT":
-            values = statement.tokens[1:]
-            if len(values) == 6 and values[0].upper() == "MASK":
-                values = values[2:]
-            if len(values) != 4:
-                raise TemplateError(f"{path}:{statement.line}: RECT needs four numbers")
-            x1, y1, x2, y2 = (to_dbu(v, dbu, path, statement.line) for v in values)
-            if layer is None:
-                raise TemplateError(f"{path}:{statement.line}: RECT before any LAYER")
-            if x1 == x2 or y1 == y2:
-                raise TemplateError(f"{path}:{statement.line}: RECT has no area")
-            shapes.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
-        elif statement.keyword in ("POLYGON", "VIA"):
-            raise TemplateError(f"{path}:{statement.line}: {statement.keyword} is not supported here")
-    for child in block.children:
-        shapes.extend(_rects(child, dbu, path))
-    return shapes
-
-
-def _named(root, keyword, name, path):
-    found = [b for b in root.blocks(keyword) if b.name == name]
-    if not found:
-        raise TemplateError(f"{path}: no {keyword} {name}")
-    if len(found) > 1:
-        raise TemplateError(f"{path}:{found[1].line}: {keyword} {name} is defined twice")
-    return found[0]
-
-
-# Technology LEF
-
-def _spacings(block, dbu, path):
-    """All spacing values of a routing layer, SPACING statements and SPACINGTABLE."""
-    values = []
-    for statement in block.find("SPACING"):
-        values.append(to_dbu(statement.tokens[1], dbu, path, statement.line))
-    for statement in block.find("SPACINGTABLE"):
-        tokens = statement.tokens[1:]
-        if not tokens or tokens[0].upper() != "PARALLELRUNLENGTH":
-            raise TemplateError(f"{path}:{statement.line}: SPACINGTABLE must be PARALLELRUNLENGTH")
-        tokens = tokens[1:]
-        columns = 0
-        while columns < len(tokens) and tokens[columns].upper() != "WIDTH":
-            columns += 1
-        rows = tokens[columns:]
-        if columns == 0 or not rows or len(rows) % (columns + 2):
-            raise TemplateError(f"{path}:{statement.line}: garbled SPACINGTABLE")
-        for start in range(0, len(rows), columns + 2):
-            row = rows[start:start + columns + 2]
-            if row[0].upper() != "WIDTH":
-                raise TemplateError(f"{path}:{statement.line}: garbled SPACINGTABLE")
-            values.extend(to_dbu(v, dbu, path, statement.line) for v in row[2:])
-    if not values:
-        raise TemplateError(f"{path}:{block.line}: LAYER {block.name} has no spacing")
-    return values
-
-
-def read_tech(path):
-    root = read_lef(path)
-
-    units = root.blocks("UNITS")
-    database = units[0].find("DATABASE") if units else []
-    if not database or len(database[0].tokens) != 3 or database[0].tokens[1].upper() != "MICRONS":
-        raise TemplateError(f"{path}: no 'DATABASE MICRONS n' in UNITS")
-    try:
-        dbu = int(database[0].tokens[2])
-    except ValueError:
-        raise TemplateError(f"{path}:{database[0].line}: DATABASE MICRONS needs an integer") from None
-    if dbu <= 0:
-        raise TemplateError(f"{path}:{database[0].line}: DATABASE MICRONS must be positive")
-
-    grid = root.find("MANUFACTURINGGRID")
-    if not grid:
-        raise TemplateError(f"{path}: no MANUFACTURINGGRID")
-    grid = _numbers(grid[0], 1, dbu, path, "one number")[0]
-
-    layers = {}
-    for name in ROUTING_LAYERS:
-        block = _named(root, "LAYER", name, path)
-        direction = block.find("DIRECTION")
-        if not direction or len(direction[0].tokens) != 2 or direction[0].tokens[1].upper() not in (
-            "HORIZONTAL", "VERTICAL"
-        ):
-            raise TemplateError(f"{path}:{block.line}: LAYER {name} needs DIRECTION HORIZONTAL or VERTICAL")
-        spacings = _spacings(block, dbu, path)
-        layers[name] = {
-            "direction": direction[0].tokens[1].upper(),
-            "pitch": _single(block, "PITCH", dbu, path),
-            "offset": _single(block, "OFFSET", dbu, path),
-            "width": _single(block, "WIDTH", dbu, path),
-            "spacing": min(spacings),
-            "largest_spacing": max(spacings),
-        }
-        if layers[name]["pitch"] <= 0 or layers[name]["width"] <= 0:
-            raise TemplateError(f"{path}:{block.line}: LAYER {name} needs a positive PITCH and WIDTH")
-
-    cuts = {}
-    for name in BIAS_CUTS:
-        block = _named(root, "LAYER", name, path)
-        enclosures = []
-        for statement in block.find("ENCLOSURE"):
-            values = [t for t in statement.tokens[1:] if t.upper() not in ("BELOW", "ABOVE")]
-            if len(values) != 2:
-                raise TemplateError(f"{path}:{statement.line}: ENCLOSURE needs two numbers")
-            enclosures.extend(to_dbu(v, dbu, path, statement.line) for v in values)
-        if not enclosures:
-            raise TemplateError(f"{path}:{block.line}: LAYER {name} has no ENCLOSURE")
-        cuts[name] = {"width": _single(block, "WIDTH", dbu, path), "enclosure": max(enclosures)}
-
-    return {"dbu": dbu, "grid": grid, "layers": layers, "cuts": cuts}
-
-
 # I/O LEF
 
-def _site(root, name, dbu, path):
-    return _size(_named(root, "SITE", name, path), dbu, path)
-
-
 def _macro(root, name, dbu, path):
-    macro = _named(root, "MACRO", name, path)
-    size = _size(macro, dbu, path)
+    macro = lef.named(root, "MACRO", name, path)
+    size = lef.size(macro, dbu, path)
     site = macro.find("SITE")
     if not site or len(site[0].tokens) != 2:
         raise TemplateError(f"{path}:{macro.line}: MACRO {name} names no SITE")
@@ -396,14 +132,14 @@ def check_overlaps(ranges, dbu, path):
 
 
 def read_io(path, dbu):
-    root = read_lef(path)
+    root = lef.read_lef(path)
 
     tile, (pitch, height), site_name = _macro(root, TILE_CELL, dbu, path)
-    site_size = _site(root, site_name, dbu, path)
+    site_size = lef.site_size(root, site_name, dbu, path)
     check_tile(pitch, height, site_size, dbu, path)
 
     _, corner_size, corner_site = _macro(root, CORNER_CELL, dbu, path)
-    corner_site_size = _site(root, corner_site, dbu, path)
+    corner_site_size = lef.site_size(root, corner_site, dbu, path)
     if corner_size != (height, height) or corner_site_size != corner_size:
         raise TemplateError(
             f"{path}: {CORNER_CELL} and its site {corner_site} must both be "
@@ -415,10 +151,10 @@ def read_io(path, dbu):
         use = pin.find("USE")
         use = use[0].tokens[1].upper() if use and len(use[0].tokens) == 2 else ""
         if use in ("POWER", "GROUND"):
-            rails[pin.name] = _rects(pin, dbu, path)
+            rails[pin.name] = lef.rects(pin, dbu, path)
             uses[pin.name] = use
         elif pin.name == PAD_PIN:
-            pad = _rects(pin, dbu, path)
+            pad = lef.rects(pin, dbu, path)
     if not rails:
         raise TemplateError(f"{path}: MACRO {TILE_CELL} has no power or ground pin")
 
@@ -594,12 +330,12 @@ def _source_name(path):
     path = Path(path).resolve()
     try:
         return path.relative_to(kit.kit_root().resolve()).as_posix(), True
-    except (RuntimeError, ValueError):
+    except (kit.KitError, ValueError):
         return path.name, False
 
 
 def build(io_lef, tech_lef, rules, drc_json):
-    tech = read_tech(tech_lef)
+    tech = lef.read_tech(tech_lef, ROUTING_LAYERS, BIAS_CUTS)
     dbu = tech["dbu"]
     io = read_io(io_lef, dbu)
 
@@ -829,7 +565,7 @@ def main(argv=None):
             kit.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
         )
         text = build(io_lef, tech_lef, rules, drc_json)
-    except (TemplateError, RuntimeError) as error:
+    except (lef.LefError, kit.KitError) as error:
         print(f"iris.template: error: {error}", file=sys.stderr)
         return 1
 

@@ -4,15 +4,16 @@ import subprocess
 import sys
 import tomllib
 from decimal import Decimal
-from pathlib import Path
 
 import pytest
 
 from iris import kit, template
+from iris.kit import ROOT
+from iris.lef import LefError
 from iris.template import TemplateError
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 
 
 def run_kit(out):
@@ -31,7 +32,7 @@ def fresh(tmp_path_factory):
 
 
 def build_case(io="template_io_good.lef", tech="template_tech_good.lef",
-               rules="template_rules.txt", drc="template_drc_values.json"):
+               rules=FIXTURES / "template_rules.txt", drc="template_drc_values.json"):
     text = template.build(CASES / io, CASES / tech, CASES / rules, CASES / drc)
     return tomllib.loads(text)
 
@@ -150,7 +151,7 @@ def test_rail_at_tile_height_passes():
     ("template_io_pad_no_topmetal2.lef", "pin pad has no rectangle on TopMetal2"),
 ])
 def test_bad_io_lef(io, message):
-    with pytest.raises(TemplateError, match=message.replace(".", r"\.")):
+    with pytest.raises(LefError, match=message.replace(".", r"\.")):
         build_case(io=io)
 
 
@@ -159,13 +160,13 @@ def test_bad_io_lef(io, message):
     ("template_tech_wide_spacing.lef", "keep-out 3.0 is less than Metal3 spacing 3.5"),
 ])
 def test_bad_tech_lef(tech, message):
-    with pytest.raises(TemplateError, match=message):
+    with pytest.raises(LefError, match=message):
         build_case(tech=tech)
 
 
 def test_rules_without_lu_b():
     with pytest.raises(TemplateError, match="section 7.2.2 has no row LU.b"):
-        build_case(rules="template_rules_no_lu_b.txt")
+        build_case(rules=FIXTURES / "template_rules_no_lu_b.txt")
 
 
 def test_rules_disagree_with_drc_values():
@@ -179,7 +180,7 @@ def test_nwell_spacing_past_keepout():
 
 
 def test_missing_input_file():
-    with pytest.raises(TemplateError, match="cannot read"):
+    with pytest.raises(LefError, match="cannot read"):
         build_case(io="template_io_absent.lef")
 
 
@@ -189,7 +190,7 @@ def test_cli_reports_error(tmp_path):
         [sys.executable, "-m", "iris.template", "--out", str(out),
          "--io-lef", str(CASES / "template_io_no_size.lef"),
          "--tech-lef", str(CASES / "template_tech_good.lef"),
-         "--rules", str(CASES / "template_rules.txt"),
+         "--rules", str(FIXTURES / "template_rules.txt"),
          "--drc-values", str(CASES / "template_drc_values.json")],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
@@ -232,16 +233,6 @@ def test_same_rail_may_touch_itself_but_not_another():
     template.check_overlaps({"vdd": {"TopMetal1": [(0, 10), (10, 20)]}}, 1000, "x")
     with pytest.raises(TemplateError, match="meets"):
         template.check_overlaps({"vdd": {"TopMetal1": [(0, 10)]}, "vss": {"TopMetal1": [(10, 20)]}}, 1000, "x")
-
-
-def test_lef_unclosed_block():
-    with pytest.raises(TemplateError, match="MACRO a is not closed"):
-        template.read_lef(CASES / "template_lef_unclosed.lef")
-
-
-def test_lef_mismatched_end():
-    with pytest.raises(TemplateError, match="END b does not close MACRO a"):
-        template.read_lef(CASES / "template_lef_mismatched_end.lef")
 
 
 def test_kit_root_is_set():

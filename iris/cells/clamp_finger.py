@@ -1,7 +1,7 @@
 """iris_clamp_finger: three sg13_lv_nmos in series, each in its own isolated PWell."""
 
 from iris import pcells
-from iris.layers import METAL2, METAL2_PIN, METAL2_TEXT, PR_BOUNDARY
+from iris.layers import METAL2, PR_BOUNDARY
 from iris.pcells import Pen
 
 NAME = "iris_clamp_finger"
@@ -57,7 +57,7 @@ def build(layout, fingers=FINGERS, finger_width=FINGER_WIDTH):
     pen.rect(METAL2, device_left, METAL_EDGE, device_right, source[3])
     pen.via1(device_left, source[1], device_right, source[3])
     pen.via1(device_left, EDGE, device_right, EDGE + GUARD_WIDTH)
-    pen.label("S", METAL2_TEXT, METAL2_PIN, device_left, METAL_EDGE, device_right, EDGE + GUARD_WIDTH)
+    pen.label("S", "Metal2", device_left, METAL_EDGE, device_right, EDGE + GUARD_WIDTH)
 
     # drain of each level to the source of the next
     for index in range(LEVELS - 1):
@@ -69,9 +69,10 @@ def build(layout, fingers=FINGERS, finger_width=FINGER_WIDTH):
     # D: top drain bus to the cell edge, and to the NWell rings
     drain = part(LEVELS - 1, frame.drain_bus)
     ring = part(LEVELS - 1, frame.ring_top)
+    inset = pcells.RING_TAP_INSET
     pen.rect(METAL2, device_left, drain[1], device_right, height - METAL_EDGE)
-    pen.via1(device_left, ring[1] + 0.24, device_right, ring[3] - 0.24)
-    pen.label("D", METAL2_TEXT, METAL2_PIN, device_left, height - EDGE - GUARD_WIDTH, device_right, height - METAL_EDGE)
+    pen.via1(device_left, ring[1] + inset, device_right, ring[3] - inset)
+    pen.label("D", "Metal2", device_left, height - EDGE - GUARD_WIDTH, device_right, height - METAL_EDGE)
 
     # gates down to the bottom edge, G1 nearest the devices
     for index, (x1, x2) in enumerate(GATE_LINES):
@@ -79,7 +80,7 @@ def build(layout, fingers=FINGERS, finger_width=FINGER_WIDTH):
         line = (device_left + x1, device_left + x2)
         pen.rect(METAL2, line[0], pad[1], pad[2], pad[3])
         pen.rect(METAL2, line[0], METAL_EDGE, line[1], pad[3])
-        pen.label(f"G{index + 1}", METAL2_TEXT, METAL2_PIN, line[0], METAL_EDGE, line[1], METAL_EDGE + 0.5)
+        pen.label(f"G{index + 1}", "Metal2", line[0], METAL_EDGE, line[1], METAL_EDGE + 0.5)
 
     pen.rect(PR_BOUNDARY, 0, 0, width, height)
     return cell

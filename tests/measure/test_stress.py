@@ -6,18 +6,13 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from iris import kit  # noqa: E402
-from iris.spice import SpiceError, read_circuit, read_operating_point  # noqa: E402
-from iris.stress import (  # noqa: E402
-    PAIRS, StressError, flatten, main, measure, rate_devices)
+from iris import kit
+from iris.kit import ROOT
+from iris.measure.stress import PAIRS, StressError, flatten, main, measure, rate_devices
+from iris.spice import SpiceError, read_circuit, read_operating_point
 
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -39,7 +34,7 @@ def case(name):
 
 def run_cli(*args):
     return subprocess.run(
-        [sys.executable, "-m", "iris.stress", *map(str, args)],
+        [sys.executable, "-m", "iris.measure.stress", *map(str, args)],
         cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

@@ -158,7 +158,7 @@ def measure(netlist, deck, raw, models=LV_MODELS, notes=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m iris.stress",
+        prog="python3 -m iris.measure.stress",
         description="Largest voltage across any terminal pair of the watched devices.")
     parser.add_argument("--netlist", required=True, help="extracted netlist, one .subckt per cell")
     parser.add_argument("--deck", required=True, help="ngspice testbench that instantiates the cells")

@@ -1,0 +1,1 @@
+"""Our own measurements, each a small command that a bench calls."""

@@ -1,0 +1,1 @@
+"""Writers of views from the layouts and the extracted netlists."""
