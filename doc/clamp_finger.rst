@@ -50,20 +50,41 @@ stay reverse biased in every state. Note that the isolation junction then sees u
 (PWell of the bottom level against the ring). It is not a terminal pair of a thin-oxide device,
 and the kit's isolbox PCell states a breakdown voltage of 10.8 V for it.
 
-We draw the ring from NWell, nBuLay and ntap1 strips rather than from the kit's isolbox PCell.
-In a trial with ``signoff extract`` on a 6 x 6 um isolbox with its contact ring (cont_ring O),
-the extractor left the NWell as a floating node apart from the ring's metal, while ntap1 strips
-tie it as LVS expects.
+We draw the ring from NWell, nBuLay and ntap1 strips rather than from the kit's isolbox PCell,
+because the tap policy ties every NWell with ntap1, so that LVS sees each tie.
 
 Between levels a Metal2 plate joins one level's drain bus to the next level's source bus, so
 the only crossing of a ring is on Metal2. A ptap1 guard ring around the whole finger is tied
 to S, which also ties the substrate. The finger measures 18.18 x 29.09 um (528.86 um2).
 
-Fingers abut on their boundary. The outer 0.3 um of each side carries no metal, so two
-neighbours keep 0.6 um between their guard rings and their Metal2. As a study for the tile, an
-array of 2 x 2 fingers with a fifth one mirrored beside them was run through the kit's
-KLayout deck (``run_drc.py`` with main and extra rules, density off) and gave no violation.
-That array is not part of the sign-off yet. The clamp tile will carry the real arrangement.
+Fingers abut on their boundary. The table gives how far each layer stays inside each side,
+measured on the GDS that ``make gds`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Left and right
+     - Bottom and top
+   * - Activ, Metal1
+     - 0.30 um
+     - 0.30 um
+   * - pSD
+     - 0.27 um
+     - 0.27 um
+   * - NWell, nBuLay
+     - 1.33 um
+     - 1.33 um
+   * - Metal2
+     - 1.14 um (left), 3.84 um (right)
+     - 0.15 um
+
+Side by side, two fingers keep 0.60 um between their guard rings. Metal2 is the exception at the
+bottom and top edges, where S, D and the gate lines G1 to G3 end 0.15 um from the boundary, so two
+stacked fingers have 0.30 um between their Metal2. That is over the 0.24 um that the layout rules
+ask between wide Metal2 lines (Mn.e, SG13G2 Layout Rules section 5.17). No array of fingers has been
+through DRC yet. The clamp tile places them in its real arrangement, and its sign-off run will be the
+first DRC of abutting fingers (pending row ``cell:iris_clamp_lv``).
 
 Sizing
 ------
@@ -78,7 +99,9 @@ clamp tile, and the bench follows it there.
 
 At 100 um per level the stack is well inside the bound at ss, which leaves room for a detection
 circuit that drives the gates less hard than the rail. The leakage of 16 such fingers (about
-60 nA at tt and 510 nA at ss) is far below the clamp's budget of 1000 nA and 20000 nA.
+60 nA at tt and 510 nA at ss, 16 times the leak_na figures below) is far below the
+specification's limits for the whole clamp, 1000 nA at tt and 20000 nA at ss (rows
+clamp_leak_tt and clamp_leak_ss).
 
 Results
 -------
@@ -120,12 +143,12 @@ bias at 0, vddio/3 and 2 vddio/3. Its ``max_pair_v`` comes from the overstress m
      - tt
      - 3.3 V
      - 3.9 nA
-     - 1000 nA (the whole clamp, stretch)
+     - 1000 nA (the whole clamp's limit, stretch)
    * - leak_na
      - ss
      - 3.3 V
      - 31.9 nA
-     - 20000 nA (the whole clamp, stretch)
+     - 20000 nA (the whole clamp's limit, stretch)
    * - rail_v at 1.33 A
      - tt
      -

@@ -1,11 +1,19 @@
 Design review
 =============
 
-The table below carries the findings of the plan's design review, as the document "Design
-review of the iris-pad plan" records them, in our own words. Its reviewers had only the
-requirements and the plan, worked concrete cases and reported faults with their failing cases.
-For each case the table gives how the plan was changed and which test or run covers it. A
-cover that does not exist yet is named by its row on ``signoff/pending``.
+The reviews changed the design in these ways. The termination is bounded at each corner on its
+own, because no rsil size meets one window at both tt and ss. The bias bus stops inside the end
+spacers, and a 3 um keep-out runs along a macro's outer sides, so nothing of ours meets the kit's
+lower-metal rails. The tail reference is a beta multiplier with a start-up circuit. Every pad has
+its own protection cell, now a thick-oxide sg13_hv_nmos clamp driven by a trigger fed from the pad,
+and the TX switch sits under a thick-oxide cascode whose gate is fed from iovdd through about 1 us.
+Link, logic and arc checks are made on the lane tiles and on iris_lanes4, so no bench simulates the
+fingers of a clamp tile. Mc1 is a MOS capacitor, because a MIM plate cannot lie under the TopMetal1
+rails, and the TX pads are modelled two-state, with a released pair read as both high.
+
+The tables give each failing case in our own words, as the document "Design review of the iris-pad
+plan" records it, with its severity, the fix and the test or run that covers it. A cover that does
+not exist yet is named by its row on ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -64,14 +72,15 @@ Review of the plan
        to vdd.
      - serious
      - A new central cell, iris_pad_esd, on every pad: a diode from vss and a gate-coupled
-       thin-oxide local clamp that works unpowered. Its capacitance counts in the pad budget.
+       thin-oxide local clamp that works unpowered. Its capacitance counts against the pad
+       capacitance limit. The clamp itself was changed later (P1, P3).
      - spec rows pad_zap, pad_zap_2kv (stretch) and pad_cap. Not built yet: pending rows
        ``iris:spec:pad_zap``, ``stretch:pad_zap_2kv``, ``iris:spec:pad_cap``,
        ``cell:iris_pad_esd``.
    * - R6
      - A link bench on the extracted four-lane macro carries both clamp tiles, over a thousand
        fingers. A 127-bit transient at 2 Gb/s then takes 19 to 37 minutes a corner, past the
-       command's 30-minute run limit and the 60-minute CI budget.
+       command's 30-minute run limit and the specification's 60-minute limit on CI.
      - serious
      - Link rows are held by the lane tiles (one TX lane, the line, one RX lane, no clamp) over
        a fixed list of rates. Wide devices are drawn as multi-finger devices.
@@ -112,3 +121,148 @@ for it, because the bias tile does not exist yet.
        fails the run.
      - spec row bias_startup and fault bias_no_startup. Not built yet: pending rows
        ``iris:spec:bias_startup`` and ``fault:bias_no_startup``, whose reasons carry the rule.
+
+Review of the lane plan
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The TX pads were three-state in Verilog and Liberty, but the swing needs a 50 ohm pull-up
+       to vdd in the fixture. signoff judges z by pulling a pad to 0 V and to vdd through about
+       5.7 kohm, and against 50 ohm to vdd the low pull reaches only 1.19 V at tt and 1.07 V at
+       ss. A small TX with levels vdd - 0.15 and vdd - 0.05 failed 8 of 8 logic items, and only
+       a 6 mV stated swing passed, which leaves the fault tx_outputs_swapped nothing to break.
+     - serious
+     - A released pair is modelled as both legs high (PADP = A | !EN, PADN = !A | !EN), which
+       is what the pads do against the far-end termination, with no three_state in Liberty. The
+       fixture's 50 ohm legs go to a source of their own at vdd, so the termination current is
+       not counted in the cell's energy.
+     - logic on iris_tx and iris_lanes4, fault tx_outputs_swapped. Not built yet: pending rows
+       ``cell:iris_tx``, ``cell:iris_lanes4``, ``fault:tx_outputs_swapped``.
+   * - L2
+     - The logic check of iris_macro4 would simulate the whole extracted macro with both clamp
+       tiles. A stand-in with the macro's pins (286 vectors, 468 steps of 2 ns) and 32
+       extracted clamp fingers ran past signoff's 30 minutes at tt alone.
+     - serious
+     - Logic and arcs are judged on iris_lanes4, the four lanes and the bias tile as placed,
+       without clamps. iris_macro4 is judged by DRC, LVS, LEF and a bench, and carries the
+       Verilog and Liberty of iris_lanes4 under its own name.
+     - logic and arcs on iris_lanes4, and the step times that ``.ci/run`` prints. Not built
+       yet: pending rows ``cell:iris_lanes4``, ``cell:iris_macro4``.
+   * - L3
+     - The six-rate link bench takes 15 to 26 minutes a corner on a synthetic lane pair of 415
+       extracted devices (214 s for one 127-bit run at 2 Gb/s, tt). Drawing wide devices with
+       many fingers does not help, because Magic extracts every finger as a device.
+     - moderate
+     - The rate list runs from 3.4 Gb/s down and stops at the first rate with no bit error, so a
+       healthy lane costs one run. Pad clamps use few wide fingers, and each bench prints its
+       extracted device count beside its time.
+     - spec row link_rate, and the step times that ``.ci/run`` prints. Not built yet: pending
+       row ``iris:spec:link_rate``.
+
+Pad protection study
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A gate-coupled local clamp of two sg13_lv_nmos in series conducts only through its
+       channels in the models. It needs 1000 to 2000 um per device for 0.67 A under 4.0 V and
+       then puts 580 to 1000 fF on the pad. The best point met both rows at tt (3.63 V, 577 fF)
+       and missed pad_zap at ss (4.26 V, 595 fF). With 300 fF the pad reached 6.5 V.
+     - serious
+     - A diode from the pad to iovdd was studied next and dropped (C3 to C5). The pad
+       protection work looks for more current per femtofarad from the local clamp, cascode
+       included. No limit is eased, and a miss stays pending with its figures.
+     - spec rows pad_zap and pad_cap, and the comparison table of the pad protection work. Not
+       built yet: pending rows ``iris:spec:pad_zap``, ``iris:spec:pad_cap``,
+       ``cell:iris_pad_esd``.
+   * - P2
+     - With the switch off and its tail node near 0 V, the TX switch saw 3.5 V drain-source
+       during a 0.67 A zap at tt (3.8 V at ss), over the thin-oxide drain breakdown of 2.0 to
+       2.7 V in the kit's process specification. In an RX lane the termination pulled a
+       floating vdd up to 3.5 V, and the receiver's input gates sit on the pad.
+     - serious
+     - A sg13_hv_nmos cascode between each TX pad and its switch, its gate from iovdd. The zap
+       bench reports the drain-source and gate-source voltage of every thin-oxide device on a
+       pad path, a project row bounds drain-source at 2.0 V, and the RX inputs get secondary
+       protection where needed.
+     - the TX cascode and its headroom on the tx bench, and the zap bench's stress row. Not
+       built yet: pending rows ``cell:iris_tx``, ``iris:spec:tx_swing``,
+       ``project:zap_pad_path_ds``.
+   * - P3
+     - A thin-oxide stack held within the kit's gate rating (1.65 V at 125 C) carries about
+       535 uA/um at ss with 2.0 V across each device and adds about 0.5 fF/um, so no drive
+       scheme passes 0.67 A under 4.0 V with less than about 600 fF. An actively driven lv
+       stack reached 5.0 V at ss (358 fF added) with 3.18 V across its top device.
+     - serious
+     - The pad clamp is a thick-oxide sg13_hv_nmos (about 430 uA/um at ss, 0.23 fF/um as
+       placed) whose gate is driven by a trigger fed from the pad. The best point so far is
+       2000 um, 4.25 V at ss and 463 fF added, set by a 0.5 V edge overshoot. A faster trigger
+       start-up and a gate limiter are the pad protection work.
+     - spec rows pad_zap and pad_cap. Not built yet: pending rows ``iris:spec:pad_zap``,
+       ``iris:spec:pad_cap``, ``cell:iris_pad_esd``.
+
+Review of the revised TX and pad plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - An 80/0.45 um cascode is fully on with the driver off, so its gate capacitance sits on
+       the pad: cascode and switch come to 275 fF at tt against 47 fF for the switch alone. With
+       the best local clamp point (577 fF) the pad is over 800 fF.
+     - serious
+     - The cascode is sized for capacitance (40 um gives 163 fF with the switch, 3% less tail
+       current at ss), and the pad study includes it.
+     - spec row pad_cap on iris_lane_tx and the tx bench's pad capacitance. Not built yet:
+       pending rows ``iris:spec:pad_cap``, ``cell:iris_tx``.
+   * - C2
+     - With a diode to iovdd, a 0.67 A zap lifts iovdd to 2.5 V, which turns the cascode on,
+       and the switch sees 1.7 V drain-source (2.2 V with a weaker clamp).
+     - serious
+     - The cascode gate is fed from iovdd through about 1 us (200 kohm and 5 pF, thick-oxide or
+       MIM). The same zap then leaves 0.07 V across the switch.
+     - the zap bench's stress row. Not built yet: pending row ``project:zap_pad_path_ds``.
+   * - C3
+     - A positive pad-to-vss zap through a diode to iovdd has no modelled return from iovss to
+       vss in the kit's ring, and the pad reaches 12.2 V at 0.67 A.
+     - serious
+     - The diode to iovdd is dropped.
+     - none needed, the diode is not built
+   * - C4
+     - With iovdd off and vdd on, a diode to iovdd conducts from the far end: 6.6 mA a pad,
+       which leaves an RX lane 23 mV of a 200 mV swing. It is the hazard that rules out a
+       diode to vdd.
+     - serious
+     - Dropped, as in C3.
+     - none needed, the diode is not built
+   * - C5
+     - The kit's 2 kV diode drops 6.6 V at 0.67 A by itself. Ten in parallel still drop 1.5 V
+       at 190 fF, and a return diode another 1.4 V, which leaves about 1 V for the clamp under
+       the 4.0 V limit.
+     - serious
+     - Dropped, as in C3.
+     - none needed, the diode is not built

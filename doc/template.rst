@@ -93,7 +93,7 @@ positions are Metal2 tracks of the technology LEF (x = offset + n x 0.48 um) in 
 own frame, and the whole wire must lie at least 3 um inside the tile, so that any tile
 can sit at a macro's outer side without breaking the keep-out. ``signal_pins.tiles``
 lists the allowed positions for a one-slot tile (154 tracks, x = 3.36 to 76.80) and a
-two-slot tile (321 tracks, x = 3.36 to 156.48). A generator picks its pins from that list.
+two-slot tile (320 tracks, x = 3.36 to 156.48). A generator picks its pins from that list.
 
 Note that 80 um is not a whole number of 0.48 um tracks, so the second slot of a lane tile
 does not repeat the first slot's positions. The Metal2 grid repeats every 12 um
@@ -153,11 +153,13 @@ Tap and guard policy
   PWell, that is nBuLay with an NWell ring tied by ntap1 (the kit's isolbox construction),
   with ptap1 inside. Then every terminal pair, bulk included, sees the same voltage limit.
 
-Note that the layout rules say that latch-up rules are not checked by default. The kit's
-KLayout decks have checks for LU.a and LU.b that must be switched on, and we have not
-checked whether the sign-off DRC run includes them. The generators therefore keep the
-distances by construction. The template only records the numbers and the policy text. It
-does not check tap placement in any layout.
+Note that the layout rules say that latch-up rules are not checked by default. The sign-off
+DRC runs both: in the whole ``signoff run`` that ``.ci/run`` made on a clean clone of commit
+3321ee5, the log of the kit's main deck shows rule LU.b executed and the log of its extra
+rules reports LU.a with no error on iris_clamp_finger. The template only records the numbers
+and the policy text. The distances are left to that DRC, and our tap-policy check
+(``python3 -m iris.measure.taps``) checks that every tie strip a generator draws is a whole
+kit ptap1 or ntap1.
 
 Reading the template
 --------------------
@@ -167,41 +169,39 @@ Generators call ``iris.template.load()``, which returns the committed file as a 
 like this::
 
     import klayout.db as db
-    from iris import template
+    from iris import layers, template
 
     tpl = template.load()
-    scale = tpl["units"]["database_microns"]
     pitch = tpl["tile"]["pitch"]
     width = 2 * pitch
 
     def box(x1, y1, x2, y2):
-        return db.Box(*(round(v * scale) for v in (x1, y1, x2, y2)))
+        return db.DBox(x1, y1, x2, y2)
 
     layout = db.Layout()
-    layout.dbu = 1 / scale
+    layout.dbu = 1 / tpl["units"]["database_microns"]
     cell = layout.create_cell("iris_lane_tx")
-    layers = {"TopMetal1": layout.layer(126, 0), "TopMetal2": layout.layer(134, 0),
-              "Metal2": layout.layer(10, 0)}
+    index = {name: layout.layer(*layers.drawing(name)) for name in ("TopMetal1", "TopMetal2", "Metal2")}
 
     # rails
     for name in tpl["rails"]["names"]:
         for layer in tpl["rails"]["layers"]:
             for low, high in tpl["rails"][name][layer]:
-                cell.shapes(layers[layer]).insert(box(0, low, width, high))
+                cell.shapes(index[layer]).insert(box(0, low, width, high))
 
     # pad pins, one per slot
     for slot in range(2):
         x1, x2 = (x + slot * pitch for x in tpl["pad_pin"]["x"])
         y1, y2 = tpl["pad_pin"]["y"]
         for layer in tpl["pad_pin"]["layers"]:
-            cell.shapes(layers[layer]).insert(box(x1, y1, x2, y2))
+            cell.shapes(index[layer]).insert(box(x1, y1, x2, y2))
 
     # a core-side pin near the middle
     pins = tpl["signal_pins"]
     tracks = next(tile for tile in pins["tiles"] if tile["width"] == width)["x"]
     x = tracks[len(tracks) // 2]
     half = pins["width"] / 2
-    cell.shapes(layers["Metal2"]).insert(box(x - half, pins["edge"] - 5, x + half, pins["edge"]))
+    cell.shapes(index["Metal2"]).insert(box(x - half, pins["edge"] - 5, x + half, pins["edge"]))
 
 The rail list includes TopMetal2 for every rail, and for vdd and vss it is empty.
 
