@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extracted template views test unit signoff clean
+.PHONY: all gds lef extracted template views test unit taps signoff clean
 
 all: gds lef template extracted
 
@@ -37,10 +37,14 @@ views: lef template
 	cp $(LEF) lef/
 	cp build/template.toml iris/template.toml
 
-test: unit signoff
+test: unit taps signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# every tie strip a whole kit ptap1 or ntap1
+taps: gds
+	$(PYTHON) -m iris.measure.taps $(GDS)
 
 signoff: all
 	signoff run signoff/iris.toml

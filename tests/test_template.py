@@ -237,3 +237,14 @@ def test_same_rail_may_touch_itself_but_not_another():
 
 def test_kit_root_is_set():
     assert kit.io_lef().is_file()
+
+
+def test_without_pdk_root_says_so_in_one_line(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "iris.template", "--out", str(tmp_path / "t.toml")],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        env={"PATH": "/usr/bin:/bin"},
+    )
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [
+        "iris.template: error: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"]

@@ -672,3 +672,13 @@ def test_cli_rejects_garbled_pin(tmp_path, pin):
     result = run_cli(gds, "lef_demo", tmp_path / "cli.lef", "--pin", pin)
     assert result.returncode == 2
     assert "NAME:DIRECTION:USE" in result.stderr
+
+
+def test_views_command_without_gds_says_so_in_one_line(tmp_path):
+    done = subprocess.run(
+        [sys.executable, "-m", "iris.views", "lef", "--gds", str(tmp_path / "nogds"), "--out", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+    assert done.returncode == 1
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("iris.views: error: ") and "no such GDS file" in lines[0]

@@ -5,13 +5,19 @@ sg13g2_io cells and brings a 3.3 V power-rail ESD clamp made only of thin-oxide 
 current-mode TX lane, an RX lane, termination, bias, spacer and corner tiles. Every layout is
 drawn by our own generators in Python on klayout.db, with the kit's PCells for devices.
 
+Today the library holds one cell, the clamp finger `iris_clamp_finger` (three sg13_lv_nmos in
+series, each in its own isolated PWell); every other cell of the plan is listed as not built on
+`signoff/pending`.
+
 ## On a fresh machine
 
     make          # builds every view into build/: GDS, LEF, template, extracted netlists
-    make test     # unit tests, then signoff run signoff/iris.toml
+    make test     # unit tests, the tap-policy check, then signoff run signoff/iris.toml
 
-`.ci/run` installs what both need and calls `make test`. It prints `signoff/pending` and the
-time each step took.
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (the kit is then
+`$PDK_ROOT/ihp-sg13g2`). Without it every command stops with one line that says so.
+`.ci/run` installs what both commands need, checks for the tools below and calls `make test`. It
+prints `signoff/pending` and the time each step took.
 
 ## Tools the project needs
 
@@ -19,9 +25,10 @@ time each step took.
 |---|---|
 | `signoff` | sign-off of the library: DRC, LVS, extraction, LEF, originality, benches over corners |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices (SG13_dev PCells), rules, models, I/O LEF |
-| KLayout with its Python module | layout generators and the LEF writer |
+| KLayout with its Python module | layout generators, the LEF writer and the tap-policy check |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | ngspice 45 | benches, one thread a run |
+| OpenROAD | a LEF test reads our abstracts with it |
 | Python 3.11 with pytest, pdftotext (poppler-utils) | own tools and their tests, the template reader |
 
 ## Sign-off
@@ -29,20 +36,30 @@ time each step took.
 `signoff run signoff/iris.toml` is the project's sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed on
 `signoff/pending`, which also names every row, cell and fault of the specification that is not
-built yet. `signoff/iris.limits.toml` is the specification's part and is locked: it must stay
-equal to the project's locked copy, which `signoff run` compares itself.
+built yet.
+
+`signoff/iris.limits.toml` is the specification's part and is locked. `signoff run` (and
+`signoff lock` alone) compares it with the locked copy in `../shared/lock`, beside the
+repository, as it is in CI. A plain clone somewhere else has no `../shared`, so the lock check
+reports N/A there: nothing was compared, which is not a pass.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| `iris/` | generators, PCell library, template reader, LEF writer, overstress measurement |
+| `iris/` | the technology side: template and its reader, layer table, kit paths, PCell library, SPICE and LEF readers, `build` (GDS of every cell) |
+| `iris/cells/` | one generator a cell (`clamp_finger.py` makes `iris_clamp_finger`); `iris/cells/__init__.py` is the one cell registry |
+| `iris/measure/` | our measurements and checks: overstress (`stress`), tap policy (`taps`) |
+| `iris/views/` | view writers: LEF (`python3 -m iris.views lef`) |
 | `cells/` | schematics (`CELL.spice`), written by hand |
 | `lef/` | LEF abstracts, generated from the layouts and committed |
 | `benches/` | ngspice testbenches; each prints `name = number` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design documents and the design review table |
-| `tests/` | unit tests; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | unit tests, mirroring the package; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files taken from elsewhere, `tests/faults/` planted faults |
+
+`python3 -m iris.build --list` prints the registered cells, and the Makefile builds those. A test
+fails when `signoff/iris.toml` lists other cells.
 
 GDS, extracted netlists, waveforms and sign-off reports stay in `build/` and are never committed.
 After a change to a generator, `make views` copies the rebuilt LEF and template over the
