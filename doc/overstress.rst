@@ -5,14 +5,22 @@ Our clamp puts thin-oxide devices (sg13_lv_nmos and sg13_lv_pmos, rated for
 1.2 V) on the 3.3 V rail. They sit in stacks, and each one is in a well tied
 to its own source, so that no single device should see more than about a
 third of the rail. The specification holds every terminal pair of every
-sg13_lv device to 1.32 V. The overstress measurement checks that claim on the
-simulated circuit: it takes the operating point from ngspice and reports the
-largest voltage across any terminal pair of any sg13_lv device, with the
-device and the pair named.
+thin-oxide device to 1.32 V. The overstress measurement checks that claim on
+the simulated circuit. It takes the operating point from ngspice and reports
+the largest voltage across any terminal pair of any thin-oxide device of the
+kit, with the device and the pair named.
 
 The six pairs are gs, gd, gb, ds, db and sb, taken as absolute values. The
-measurement does not judge the figure. ``signoff run`` compares it with the
-1.32 V of the spec rows ``clamp_overstress`` and ``clamp_overstress_hi``.
+measurement does not judge the figure. Today one spec row reads it:
+``finger_overstress`` holds the figure of the ``finger_steady`` bench on
+``iris_clamp_finger`` to 1.32 V at vddio 3.3 V and 3.6 V. The rows
+``clamp_overstress`` and ``clamp_overstress_hi`` hold the same figure to the
+same limit for the whole clamp, but they will use it only once the clamp tile
+and its steady bench exist. Until then they are listed as not built.
+
+A figure that is too low would pass a clamp that breaks its devices, so the
+measurement fails with an error whenever it cannot see every device, rather
+than print a figure from the devices it did find.
 
 How it works
 ------------
@@ -26,76 +34,146 @@ netlist       the flat extracted netlist that ``signoff extract`` writes, one
               ``.subckt`` per cell, devices as X cards calling the kit's model
               subcircuits (``XM1 d g s b sg13_lv_nmos w=5u l=0.13u ng=4``)
 deck          the ngspice testbench, title line first, whose X cards
-              instantiate the cells (``xdut rail g1 g2 g3 0 iris_clamp_finger``)
+              instantiate the cells (``xdut rail 0 g1 g2 g3 iris_clamp_finger``)
 rawfile       the ASCII rawfile that ngspice writes after ``op`` with
               ``set filetype=ascii`` and ``write FILE``
 ============  ===============================================================
 
-Starting from the deck's top level, every X card is expanded through the
-subcircuits of the netlist (and of the deck, if it defines any), to any depth.
-Ports take the caller's nets, and inner nets get the instance path as ngspice
-names them, so net ``n3`` of ``x1`` inside ``xdut`` is ``xdut.x1.n3``.
+Starting from the top level, every X card is expanded through the subcircuits
+of the netlist (and of the deck, if it defines any), to any depth. The top
+level is the deck's own elements together with any element of the netlist
+placed outside a ``.subckt``, because ngspice reads the netlist as an included
+file. Ports take the caller's nets, and inner nets get the instance path as
+ngspice names them, so net ``n3`` of ``x1`` inside ``xdut`` is ``xdut.x1.n3``.
 Nodes ``0`` and ``gnd`` are ground everywhere, and nets named in ``.global``
-keep their own name. The expansion stops at a call of a watched model
-(sg13_lv_nmos or sg13_lv_pmos by default), whose four nodes are read in the
-kit's order d g s b. M cards that name a watched model (``M1 d g s b
-sg13_lv_pmos``) count as well. The device is named by its path, for example
+keep their own name. The device is named by its path, for example
 ``xdut.x1.xm1``.
+
+The expansion stops at a device of a watched model. An X, M or N card counts
+when the last name before its parameters is watched, whatever its letter, so
+``N1 d g s b sg13g2_lv_nmos_psp w=1u l=0.13u`` is read like ``M1 d g s b
+sg13_lv_nmos``. By default every thin-oxide device of the kit is watched.
+
+.. list-table:: Thin-oxide devices rated by default
+   :header-rows: 1
+
+   * - Model
+     - Nodes
+     - Terminals
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - 4
+     - d g s b
+   * - nmoscl_2, nmoscl_4
+     - 2
+     - VDD is d, VSS is g, s and b
+   * - sg13g2_lv_nmos_psp, sg13g2_lv_pmos_psp and their ``_rf`` forms
+     - 4
+     - d g s b
+   * - nmoscl_psp, nmoscl_psp_rf
+     - 4
+     - d g s b
+
+The first two rows are the subcircuits that our netlists call. The clamp
+cells ``nmoscl_2`` and ``nmoscl_4`` are one thin-oxide NMOS inside the kit,
+with gate, source and bulk on VSS, so we rate them as that device. Three of
+their pairs then carry the VDD to VSS voltage and the other three are zero.
+The ``_psp`` names are the OSDI models that the kit itself places on N cards.
+
+Every other subcircuit of the kit's ngspice model files (rsil, ptap1,
+dantenna, sg13_hv_nmos and the rest) is a known leaf. It is not rated, and
+it is listed in a ``note:`` line on stderr. M and N cards of models that are
+not watched are listed the same way. The two lists are the tables
+``THIN_OXIDE`` and ``KIT_LEAVES`` in ``iris/measure/stress.py``.
+``test_every_kit_device_is_in_a_table`` reads the kit's model files and fails
+when a ``.subckt`` of any of them, or a ``.model`` of the thin-oxide files
+(``sg13g2_moslv_mod.lib`` and ``sg13g2_moslv_parm.lib``), is in neither
+table. This way a kit update cannot slip a new device past the measurement.
 
 Each terminal's voltage is then looked up in the rawfile, where ngspice writes
 ``v(xdut.x1.n3)`` (a bare ``xdut.x1.n3`` is accepted too) and lower-cases every
-name. Ties go to the device met first in the netlist and to the first pair in
-the order above, so that a result never moves between runs.
+name. Ties go to the device met first and to the first pair in the order
+above, so that a result never moves between runs.
 
 Running it
 ----------
 
+In sign-off the measurement is the ``post`` step of the ``finger_steady``
+bench, which ``signoff run`` starts after each ngspice run::
+
+   python3 -m iris.measure.stress --netlist $SIGNOFF_NETLIST --deck benches/finger_steady.sp \
+       --raw $SIGNOFF_DIR/finger_steady_op.raw
+
+To run it by hand, we simulate the bench on the extracted finger with a
+small deck of our own that includes the netlist and the bench and loads the
+kit's typical models. These commands were run from the repository root with
+ngspice 45 (one thread) on the netlist that ``make extracted`` wrote:
+
 .. code-block:: console
 
-   $ python3 -m iris.measure.stress --netlist $SIGNOFF_NETLIST --deck benches/finger_steady.sp \
-         --raw $SIGNOFF_DIR/finger_steady_op.raw
-   max_pair_v = 1.200108
-   worst pair: xdut.x28 ds 1.200108 V
-   rated: 60 devices of sg13_lv_nmos sg13_lv_pmos
+   $ make extracted
+   $ mkdir -p build/run-stress/finger
+   $ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run-stress/finger/
+   $ cat build/run-stress/finger/finger_steady_tt.cir
+   finger_steady on the extracted clamp finger, typical models, vddio 3.3 V
+   .lib cornerMOSlv.lib mos_tt
+   .include ../../extracted/iris_clamp_finger.spice
+   .include ../../../benches/finger_steady.sp
+   $ (cd build/run-stress/finger && PDK=ihp-sg13g2 ngspice -b finger_steady_tt.cir)
+   $ python3 -m iris.measure.stress --netlist build/extracted/iris_clamp_finger.spice \
+         --deck benches/finger_steady.sp --raw build/run-stress/finger/finger_steady_op.raw
+   max_pair_v = 1.100872
+   worst pair: xdut.x28 ds 1.100872 V
+   rated: 60 devices of sg13_lv_nmos
 
-This is the ``post`` step of the ``finger_steady`` bench, which ``signoff run`` starts after
-each ngspice run. The lines above are its output at ss with vddio at 3.6 V, in the whole run
-that ``.ci/run`` made on a clean clone of commit bd6d03c. Only the first line has the
-``name = number`` form that signoff reads, and ``--name`` changes its name.
-``--all`` adds a line per device with its six pairs. ``--models sg13_hv_nmos
-sg13_hv_pmos`` rates another set of models in place of the default, which is
-how the hv reference clamp will be rated. The same measurement is
-``iris.measure.stress.measure(netlist, deck, raw, models)`` in Python.
+So at tt with vddio 3.3 V the worst device of the finger sees 1.10 V, a third
+of the rail as designed. In the whole run that ``.ci/run`` made on a clean
+clone of commit bd6d03c, the same bench at ss with vddio 3.6 V gave
+``max_pair_v = 1.200108`` on ``xdut.x28 ds``. That run used the measurement
+as it was before N cards and clamp cells were rated, which reads the finger's
+60 X cards the same way.
+
+Only the first line has the ``name = number`` form that signoff reads, and
+``--name`` changes its name. ``--all`` adds a line per device with its six
+pairs. ``--models`` rates the given models in place of the default set, for
+example ``--models sg13_hv_nmos sg13_hv_pmos`` for the hv reference clamp. A
+model named there that is not in the table above is read as d g s b. The
+same measurement is ``iris.measure.stress.measure(netlist, deck, raw,
+models)`` in Python.
+
+When it fails
+-------------
 
 The command exits with status 1, an ``error:`` line on stderr and no figure
 when:
 
 - the netlist, the deck or the rawfile is missing;
-- a line cannot be read (an element without its fields, an unbalanced brace,
-  a parameter without a value, an unknown dot command, ``.subckt`` without
-  ``.ends``, a stray continuation line);
-- a watched device does not have exactly four nodes, or a subcircuit call has
-  the wrong number of nodes;
+- an X card calls a subcircuit that neither the netlist nor the deck defines
+  and that is not a device of the kit, for example a cell from a file that
+  only the deck includes, or a kit standard cell;
+- a card cannot be read (an element without its fields, a letter other than
+  B, C, D, E, F, G, H, I, J, K, L, M, N, Q, R, S, T, V, W, X or Z, an
+  unbalanced brace, a parameter without a value, an unknown dot command,
+  ``.subckt`` without ``.ends``, a stray continuation line);
+- a watched device does not have its number of nodes from the table above,
+  or a subcircuit call has the wrong number of nodes;
 - a terminal's node has no voltage in the rawfile;
-- no watched device is found under the deck's instances;
-- the rawfile is binary, cut short or garbled, or holds no operating point, or
-  holds more than one.
-
-Calls of subcircuits that neither file defines, such as the kit's ``rsil`` or
-``dantenna``, are taken as leaves and listed in a ``note:`` on stderr. A cell
-missing from the netlist therefore shows up as a note, and as a failure when
-it leaves no watched device at all.
+- no watched device is found;
+- the rawfile is binary, cut short or garbled, has a header line that ngspice
+  does not write, or holds no operating point or more than one.
 
 What it does not do
 -------------------
 
-Parameters are not evaluated, because no connection depends on them. Elements
-placed outside any ``.subckt`` in the netlist are not rated, because the deck
-does not instantiate them. ``.if`` blocks and a ``.subckt`` defined inside
-another are refused rather than guessed. A subcircuit defined in both files is
-taken from the netlist, as signoff drops the deck's own copies of cells. The
-measurement reads one operating point. A transient peak across a pair is not
-covered, and the ramp bench has its own figures.
+Parameters are not evaluated, because no connection depends on them. The
+deck's ``.include`` and ``.lib`` files are not read, so a call of a cell that
+only such a file defines is an error. A device placed outside any
+``.subckt`` in such a file is not seen at all, and the test
+``test_device_at_top_level_of_included_file`` is kept as an expected failure
+to show this. ``.if`` blocks and a ``.subckt`` defined inside another are
+refused rather than guessed. A subcircuit defined in both files is taken from
+the netlist, as signoff drops the deck's own copies of cells. The measurement
+reads one operating point. A transient peak across a pair is not covered, and
+the ramp bench has its own figures.
 
 Comparison with a hand calculation
 ----------------------------------
@@ -126,38 +204,48 @@ xdut.xm1   measured  0.600  0.600  0.600  1.200  1.200  0.000
 
 By hand the worst pair is xdut.xm2 gd at 1.4 V, and the measurement reports
 ``max_pair_v = 1.400000`` and ``worst pair: xdut.xm2 gd 1.400000 V``. The
-gates differ from the divider values by at most 25 nV, which is the gate
-current through the divider. The figures came from these commands, run from
-the repository root with ngspice 45 and the kit's typical models
+gates differ from the divider values by at most 23 nV, which is the gate
+current through the divider. The measured figures came from these commands,
+run from the repository root with ngspice 45 and the kit's typical models
 (``cornerMOSlv.lib``, section ``mos_tt``):
 
 .. code-block:: console
 
-   $ mkdir -p build/overstress
-   $ cp tests/cases/stress_hand_tb.cir tests/cases/stress_hand_stack.spice build/overstress/
-   $ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/overstress/
-   $ (cd build/overstress && PDK=ihp-sg13g2 ngspice -b stress_hand_tb.cir)
+   $ mkdir -p build/run-stress/hand
+   $ cp tests/cases/stress_hand_tb.cir tests/cases/stress_hand_stack.spice build/run-stress/hand/
+   $ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run-stress/hand/
+   $ (cd build/run-stress/hand && PDK=ihp-sg13g2 ngspice -b stress_hand_tb.cir)
    $ python3 -m iris.measure.stress --netlist tests/cases/stress_hand_stack.spice \
          --deck tests/cases/stress_hand_tb.cir \
-         --raw build/overstress/stress_hand_op.raw --all
+         --raw build/run-stress/hand/stress_hand_op.raw --all
 
 Note that ``PDK`` must be set to ``ihp-sg13g2`` for the run, because the kit's
 ``.spiceinit`` loads the PSP model from ``$PDK_ROOT/$PDK`` and our machines
 set ``PDK`` to another kit. ``test_hand_calculation`` in
-``tests/test_stress.py`` repeats the run (one thread) and checks all eighteen
-pairs and the worst one against the hand figures within 1 mV, which catches a
-factor of two or a swapped pair. It fails, rather than skips, when ngspice or
-the kit is missing.
+``tests/measure/test_stress.py`` repeats the run (one thread) and checks all
+eighteen pairs and the worst one against the hand figures within 1 mV, which
+catches a factor of two or a swapped pair. It fails, rather than skips, when
+ngspice or the kit is missing.
 
 Test cases
 ----------
 
-The inputs are in ``tests/cases/stress_*``. The rawfiles of the nested, rating
-edge and worst-order cases were written by ngspice 45 from the decks beside
-them, and ``test_stored_rawfile_is_what_ngspice_writes`` reruns the nested deck
-to check that ngspice still writes the same vectors. The extractor-syntax
-rawfile (bare vector names) and the broken inputs were written by hand, the
-broken ones from the nested case.
+The inputs are in ``tests/cases/stress_*``, and each one says in its first
+line where it came from. A deck keeps its title line first and says it on the
+second line. A rawfile keeps ngspice's ``Title:`` line first and says it in
+an ``Origin:`` line right after it. Our reader accepts that line only there.
+ngspice has no comment line in a rawfile, and its own ``load`` refuses these
+files.
+
+The netlists and decks were written by hand. The rawfiles of the nested, N
+card, include, clamp, rating edge and worst-order cases, and the one with a
+DC sweep in place of the operating point, were written by ngspice 45 from the
+decks beside them, with only the ``Origin:`` line added. We reran each of
+these decks and got every value back exactly.
+``test_stored_rawfile_is_what_ngspice_writes`` reruns them all and compares
+every value, currents down to 1 pA. The extractor-syntax rawfile (bare vector names) was written by
+hand, and so were the cut rawfile and the one with a missing node, both edited
+from the nested case's rawfile.
 
 ====================================  ========================================
 case                                  what it shows
@@ -171,6 +259,16 @@ stress_nested                         two levels of cells, ports mapped, an
 stress_syntax                         continuations, inline comments, an M
                                       card, ``gnd``, ``.global``, kit calls,
                                       lines after ``.end``, an hv device
+stress_ncard (a, b)                   an N card of the PSP model beside an X
+                                      card, 2.4 V across one and 0.9 V across
+                                      the other, then swapped, and the same
+                                      N card naming ``sg13_lv_nmos``
+stress_clamp (a, b)                   ``nmoscl_2`` beside an X card, 2.4 V
+                                      across one and 1.0 V across the other,
+                                      then swapped, with VSS at 0.2 V
+stress_include                        a cell from a file that only the deck
+                                      includes, with 2.4 V across its device,
+                                      which must end in an error naming it
 stress_bad_*                          a garbled line, a device with three
                                       nodes, a missing node, a DC plot in
                                       place of an operating point, a cut

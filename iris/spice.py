@@ -12,7 +12,7 @@ MIN_TOKENS = {
     "r": 4, "c": 4, "l": 4, "d": 4, "k": 4,
     "v": 3, "i": 3, "e": 4, "f": 4, "g": 4, "h": 4, "b": 4,
     "q": 5, "j": 5, "t": 5, "s": 5, "w": 5, "z": 5,
-    "m": 5, "x": 2,
+    "m": 5, "n": 4, "x": 2,
 }
 
 DOT_COMMANDS = {
@@ -25,6 +25,14 @@ DOT_COMMANDS = {
 }
 
 UNSUPPORTED = {".if", ".elseif", ".else", ".endif"}
+
+# header lines of an ngspice ASCII rawfile, less Variables and Values
+RAW_HEADER = ("title", "date", "command", "plotname", "flags", "no. variables",
+              "no. points", "dimensions", "option")
+
+# ngspice knows no comment in a rawfile, so a test input says where it came
+# from in this line, which we accept only right after the title
+RAW_ORIGIN = "origin"
 
 BAD_NAME = re.compile(r"[=(){}\"',]")
 
@@ -200,26 +208,31 @@ def _check_name(card, name, what):
 def parse_element(card):
     """An element card as name, nodes and model (or subcircuit) name.
 
-    Only X and M cards are split into nodes and model; other elements keep
+    X, M and N cards are split into nodes and model. Other elements keep
     their tokens as nodes and an empty model, since the readers here do not
-    need them.
+    need them, and a letter that ngspice would not take as a device we know
+    is refused.
     """
     tokens = tokenize(card)
     name = tokens[0]
     letter = name[0].lower()
     if not name[0].isalpha() or BAD_NAME.search(name):
         raise SpiceError(f"{card.where()}: cannot read line '{card.text}'")
-    if len(tokens) < MIN_TOKENS.get(letter, 2):
+    if letter not in MIN_TOKENS:
+        raise SpiceError(
+            f"{card.where()}: cannot read element '{name}', "
+            f"{letter.upper()} cards are not read here")
+    if len(tokens) < MIN_TOKENS[letter]:
         raise SpiceError(f"{card.where()}: too few fields for element '{name}'")
 
-    if letter not in "xm":
+    if letter not in "xmn":
         return Element(name.lower(), tokens[1:], "", card)
 
-    flags = ("off",) if letter == "m" else ()
+    flags = ("off",) if letter in "mn" else ()
     rest = tokens[1:]
     cut = next((i for i, token in enumerate(rest) if _is_parameter(token)), len(rest))
     positional, parameters = rest[:cut], rest[cut:]
-    while letter == "m" and positional and positional[-1].lower() in flags:
+    while positional and positional[-1].lower() in flags:
         positional.pop()
     if not positional:
         raise SpiceError(f"{card.where()}: no model name for element '{name}'")
@@ -348,6 +361,8 @@ def read_operating_point(path):
             blocks.append([])
         blocks[-1].append(line)
 
+    for block in blocks:
+        _check_header(block, path)
     names = [_header_value(block, "Plotname", path) for block in blocks]
     chosen = [block for block, name in zip(blocks, names) if name.lower() == "operating point"]
     if not chosen:
@@ -356,6 +371,18 @@ def read_operating_point(path):
     if len(chosen) > 1:
         raise SpiceError(f"{path}: {len(chosen)} operating points in one rawfile")
     return _read_op_block(chosen[0], path)
+
+
+def _check_header(block, path):
+    for index, line in enumerate(block):
+        if line.strip() in ("Variables:", "Values:"):
+            return
+        key = line.split(":", 1)[0].strip().lower() if ":" in line else None
+        if not line.strip() or key in RAW_HEADER or (key == RAW_ORIGIN and index == 1):
+            continue
+        if key == RAW_ORIGIN:
+            raise SpiceError(f"{path}: 'Origin:' line not right after the title")
+        raise SpiceError(f"{path}: cannot read rawfile header line '{line.strip()}'")
 
 
 def _read_op_block(block, path):

@@ -1,4 +1,4 @@
-* two levels of cells for the overstress reader
+* Written by hand for the overstress tests: the nested cells with XM2 given three nodes
 * each pair cell has its own inner net "mid", and the top cell has one too
 
 .subckt stress_nest_pair top gate bot

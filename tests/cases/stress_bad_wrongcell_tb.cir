@@ -1,4 +1,5 @@
 overstress reader, a cell that the netlist lacks
+* Written by hand for the overstress tests from the nested deck, calling a cell that the nested netlist lacks.
 .lib cornerMOSlv.lib mos_tt
 .include stress_nested.spice
 

@@ -1,4 +1,4 @@
-* three sg13_lv_nmos in series, each body tied to its own source
+* Written by hand for the overstress tests: three sg13_lv_nmos in series, each body tied to its own source
 * the inner nodes are held by ideal sources so that the hand figures are exact
 
 .subckt stress_hand_stack rail g3 g2 g1 vss

@@ -1,4 +1,5 @@
 overstress hand calculation, three-device stack on 3.3 V
+* Written by hand for the overstress tests.
 * Gates from a 2k/6k/1k/2k divider on the rail: g3 = 2.7 V, g2 = 0.9 V, g1 = 0.6 V.
 * Run beside the kit's .spiceinit with PDK=ihp-sg13g2; writes stress_hand_op.raw.
 .lib cornerMOSlv.lib mos_tt

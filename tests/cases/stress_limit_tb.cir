@@ -1,7 +1,7 @@
 overstress reader, rating edge
-* Writes stress_limit_over.txt (XM1 db at 1.3201 V) and stress_limit_under.txt
-* (1.3199 V); run beside the kit's .spiceinit with PDK=ihp-sg13g2:
-*   ngspice -b stress_limit_tb.cir
+* Written by hand for the overstress tests. Run beside the kit's .spiceinit
+* with PDK=ihp-sg13g2, it writes stress_limit_over.txt (XM1 db at 1.3201 V)
+* and stress_limit_under.txt (1.3199 V).
 .lib cornerMOSlv.lib mos_tt
 .include stress_limit.spice
 

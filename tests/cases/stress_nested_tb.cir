@@ -1,6 +1,6 @@
 overstress reader, nested cells
-* Writes stress_nested_op.txt; run beside the kit's .spiceinit with PDK=ihp-sg13g2:
-*   ngspice -b stress_nested_tb.cir
+* Written by hand for the overstress tests. Run beside the kit's .spiceinit
+* with PDK=ihp-sg13g2, it writes stress_nested_op.txt.
 .lib cornerMOSlv.lib mos_tt
 .include stress_nested.spice
 

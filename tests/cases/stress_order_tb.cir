@@ -1,7 +1,7 @@
 overstress reader, worst device in both orders
-* Writes stress_order_a.txt (XA gd 1.25 V, XB sb 1.10 V) and stress_order_b.txt
-* (XA gd 1.10 V, XB sb 1.25 V); run beside the kit's .spiceinit with PDK=ihp-sg13g2:
-*   ngspice -b stress_order_tb.cir
+* Written by hand for the overstress tests. Run beside the kit's .spiceinit
+* with PDK=ihp-sg13g2, it writes stress_order_a.txt (XA gd 1.25 V, XB sb 1.10 V)
+* and stress_order_b.txt (XA gd 1.10 V, XB sb 1.25 V).
 .lib cornerMOSlv.lib mos_tt
 .include stress_order.spice
 

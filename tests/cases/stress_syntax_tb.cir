@@ -1,4 +1,5 @@
 overstress reader, extractor syntax
+* Written by hand for the overstress tests. It is never run, and its rawfile was written by hand too.
 .include stress_syntax.spice
 VDD VDD 0 3.3
 VIN IN 0 0.4

@@ -11,7 +11,8 @@ import pytest
 
 from iris import kit
 from iris.kit import ROOT
-from iris.measure.stress import PAIRS, StressError, flatten, main, measure, rate_devices
+from iris.measure.stress import (
+    KIT_LEAVES, PAIRS, THIN_OXIDE, StressError, flatten, main, measure, rate_devices)
 from iris.spice import SpiceError, read_circuit, read_operating_point
 
 CASES = ROOT / "tests" / "cases"
@@ -26,6 +27,10 @@ HAND = {
 }
 HAND_WORST = ("xdut.xm2", "gd", 1.4)
 HAND_TOLERANCE = 1e-3
+
+# the probe cases put 2.4 V across one thin-oxide device
+PROBE_VOLTS = 2.4
+PROBE_TOLERANCE = 1e-3
 
 
 def case(name):
@@ -49,6 +54,14 @@ def figures(stdout):
 
 def table(result):
     return {reading.device.name: reading.pairs for reading in result.readings}
+
+
+def circuits(tmp_path, deck_text, netlist_text):
+    deck = tmp_path / "tb.cir"
+    deck.write_text(deck_text)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(netlist_text)
+    return read_circuit(deck, title=True), read_circuit(netlist)
 
 
 def run_ngspice(deck, files, folder):
@@ -221,12 +234,47 @@ def test_rawfile_vector_names():
     (".subckt a p q\n.foo\n.ends\n", "unknown command"),
     ("R1 a\n", "too few fields"),
     ("%R1 a b 1k\n", "cannot read line"),
+    ("N1 a sg13g2_lv_nmos_psp\n", "too few fields"),
+    ("N1 a b c d sg13g2_lv_nmos_psp w=1u l=\n", "cannot read parameter"),
+    ("P1 a b 0 c d 0 cpl_model\n", "P cards are not read here"),
+    ("Y1 a 0 b 0 txl_model\n", "Y cards are not read here"),
 ])
 def test_netlist_faults(tmp_path, text, message):
     netlist = tmp_path / "bad.spice"
     netlist.write_text(text)
     with pytest.raises(SpiceError, match=re.escape(message)):
         read_circuit(netlist)
+
+
+def test_n_card_is_read_like_an_m_card(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("N1 D G S B sg13g2_lv_nmos_psp w=1u l=0.13u\n"
+                       "M2 D G S B sg13_lv_pmos off w=1u\n")
+    first, second = read_circuit(netlist).elements
+    assert (first.name, first.nodes, first.model) == ("n1", ["d", "g", "s", "b"], "sg13g2_lv_nmos_psp")
+    assert (second.name, second.nodes, second.model) == ("m2", ["d", "g", "s", "b"], "sg13_lv_pmos")
+
+
+def with_lines(path, edit):
+    return "\n".join(edit(path.read_text().splitlines())) + "\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:3] + ["Comment: by hand"] + lines[3:], "cannot read rawfile header line"),
+    (lambda lines: [lines[0], "# by hand"] + lines[2:], "cannot read rawfile header line"),
+    (lambda lines: [lines[0], lines[2], lines[1]] + lines[3:], "not right after the title"),
+])
+def test_rawfile_header_faults(tmp_path, edit, message):
+    raw = tmp_path / "op.txt"
+    raw.write_text(with_lines(case("stress_nested_op.txt"), edit))
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        read_operating_point(raw)
+
+
+def test_rawfile_origin_line_is_optional(tmp_path):
+    raw = tmp_path / "op.txt"
+    raw.write_text(with_lines(case("stress_nested_op.txt"), lambda lines: [lines[0]] + lines[2:]))
+    assert read_operating_point(raw) == read_operating_point(case("stress_nested_op.txt"))
 
 
 def test_port_count_and_recursion(tmp_path):
@@ -240,6 +288,185 @@ def test_port_count_and_recursion(tmp_path):
     netlist.write_text(".subckt cell p q r\nx1 p q r cell\n.ends\n")
     with pytest.raises(StressError, match="calls itself"):
         flatten(read_circuit(deck, title=True), read_circuit(netlist))
+
+
+def test_netlist_devices_outside_cells_are_top_level(tmp_path):
+    deck, netlist = circuits(tmp_path, "title\nxdut a b cell\n.end\n",
+                             ".subckt cell p q\nXM1 p q p q sg13_lv_nmos\n.ends\n"
+                             "XM9 a b 0 0 sg13_lv_pmos\n")
+    nets = {device.name: device.nets for device in flatten(deck, netlist)}
+    assert nets == {
+        "xdut.xm1": {"d": "a", "g": "b", "s": "a", "b": "b"},
+        "xm9": {"d": "a", "g": "b", "s": "0", "b": "0"},
+    }
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("x1 p q inner", "x1 calls subcircuit inner"),
+    ("x1 p q sg13g2_inv_1", "x1 calls subcircuit sg13g2_inv_1"),
+])
+def test_call_of_unknown_subcircuit_fails(tmp_path, cell, message):
+    deck, netlist = circuits(tmp_path, "title\nxdut a b cell\n.end\n",
+                             f".subckt cell p q\nXM1 p q p q sg13_lv_nmos\n{cell}\n.ends\n")
+    with pytest.raises(StressError, match=re.escape(message)):
+        flatten(deck, netlist)
+
+
+def test_unknown_call_in_a_cell_never_used_is_ignored(tmp_path):
+    deck, netlist = circuits(tmp_path, "title\nxdut a b cell\n.end\n",
+                             ".subckt cell p q\nXM1 p q p q sg13_lv_nmos\n.ends\n"
+                             ".subckt unused p q\nx1 p q inner\n.ends\n")
+    assert [device.name for device in flatten(deck, netlist)] == ["xdut.xm1"]
+
+
+@pytest.mark.parametrize("card, message", [
+    ("XC1 a nmoscl_2", "has 1 terminals, expected 2 (VDD VSS)"),
+    ("XC1 a b c nmoscl_4", "has 3 terminals, expected 2 (VDD VSS)"),
+    ("N1 a b c sg13g2_lv_nmos_psp w=1u", "has 3 terminals, expected 4 (d g s b)"),
+    ("N1 a b c d e sg13g2_lv_pmos_psp w=1u", "has 5 terminals, expected 4 (d g s b)"),
+    ("M1 a b c d e nmoscl_psp", "has 5 terminals, expected 4 (d g s b)"),
+    ("XM1 a b c d e sg13_lv_nmos", "has 5 terminals, expected 4 (d g s b)"),
+])
+def test_watched_device_with_wrong_terminal_count(tmp_path, card, message):
+    deck, netlist = circuits(tmp_path, "title\nxdut a b c d e cell\n.end\n",
+                             f".subckt cell a b c d e\n{card}\n.ends\n")
+    with pytest.raises(StressError, match=re.escape(message)):
+        flatten(deck, netlist)
+
+
+def test_unwatched_models_are_noted(tmp_path):
+    deck, netlist = circuits(tmp_path, "title\nxdut a b cell\n.end\n",
+                             ".subckt cell p q\nXM1 p q p q sg13_lv_nmos\n"
+                             "N1 p q p q sg13g2_hv_nmos_psp\nXR1 p q q rsil\n.ends\n")
+    notes = []
+    assert [device.name for device in flatten(deck, netlist, notes=notes)] == ["xdut.xm1"]
+    assert "kit devices, not rated: rsil" in notes
+    assert "models of M and N cards, not rated: sg13g2_hv_nmos_psp" in notes
+
+
+def test_circuit_without_thin_oxide_fails(tmp_path):
+    deck = tmp_path / "tb.cir"
+    deck.write_text("title\nxdut rail ga cell\n.end\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell p q\nR1 p q 1k\nXH1 p q p q sg13_hv_nmos\n.ends\n")
+    with pytest.raises(StressError, match="no thin-oxide device"):
+        measure(netlist, deck, case("stress_nested_op.txt"))
+
+
+@pytest.mark.xfail(strict=True, reason="a device placed outside any .subckt in a file that the deck "
+                   "includes is not seen, because the measurement does not read the deck's .include files")
+def test_device_at_top_level_of_included_file(tmp_path):
+    (tmp_path / "extra.spice").write_text("XM9 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n")
+    deck, netlist = circuits(tmp_path, "title\n.include extra.spice\nxdut a b cell\n.end\n",
+                             ".subckt cell p q\nXM1 p q p q sg13_lv_nmos\n.ends\n")
+    try:
+        devices = flatten(deck, netlist)
+    except StressError:
+        return
+    assert "xm9" in [device.name for device in devices]
+
+
+# devices that the kit defines
+
+def test_every_kit_device_is_in_a_table():
+    folder = kit.kit_root() / "libs.tech/ngspice/models"
+    libraries = sorted(folder.glob("*.lib"))
+    assert libraries, f"no model files in {folder}"
+
+    def names(command, paths):
+        pattern = re.compile(rf"^\s*\.{command}\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+        return {name.lower() for path in paths for name in pattern.findall(path.read_text(errors="replace"))}
+
+    subckts = names("subckt", libraries)
+    thin_files = [folder / "sg13g2_moslv_mod.lib", folder / "sg13g2_moslv_parm.lib"]
+    thin_subckts = names("subckt", thin_files)
+    thin_models = names("model", thin_files)
+    assert thin_subckts and thin_models, "no thin-oxide device in the kit's model files"
+
+    assert subckts - set(THIN_OXIDE) - KIT_LEAVES == set()
+    assert thin_subckts - set(THIN_OXIDE) == set()
+    assert thin_models - set(THIN_OXIDE) == set()
+    assert set(THIN_OXIDE) | KIT_LEAVES <= subckts | thin_models
+    assert not set(THIN_OXIDE) & KIT_LEAVES
+
+
+# probe cases, 2.4 V across one of two thin-oxide devices
+
+@pytest.mark.parametrize("netlist", ["stress_ncard.spice", "stress_ncard_named.spice"])
+@pytest.mark.parametrize("raw, worst, other", [
+    ("stress_ncard_a.txt", "xdut.n1", "xdut.xm2"),
+    ("stress_ncard_b.txt", "xdut.xm2", "xdut.n1"),
+])
+def test_n_cards_are_rated(netlist, raw, worst, other):
+    result = measure(case(netlist), case("stress_ncard_tb.cir"), case(raw))
+    nets = {reading.device.name: reading.device.nets for reading in result.readings}
+    assert nets == {
+        "xdut.n1": {"d": "d1", "g": "g1", "s": "0", "b": "0"},
+        "xdut.xm2": {"d": "d2", "g": "g2", "s": "s2", "b": "s2"},
+    }
+    assert (result.device, result.pair) == (worst, "ds")
+    assert result.volts == pytest.approx(PROBE_VOLTS, abs=PROBE_TOLERANCE)
+
+    readings = {reading.device.name: reading for reading in result.readings}
+    pair, volts = readings[other].worst
+    assert pair == "ds"
+    assert volts == pytest.approx(0.9, abs=PROBE_TOLERANCE)
+
+    done = run_cli("--netlist", case(netlist), "--deck", case("stress_ncard_tb.cir"), "--raw", case(raw))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"max_pair_v": pytest.approx(PROBE_VOLTS, abs=PROBE_TOLERANCE)}
+
+
+@pytest.mark.parametrize("raw, worst, pair, other, other_pair", [
+    ("stress_clamp_a.txt", "xdut.xc2", "gd", "xdut.xm1", "ds"),
+    ("stress_clamp_b.txt", "xdut.xm1", "ds", "xdut.xc2", "gd"),
+])
+def test_clamp_cell_is_rated(raw, worst, pair, other, other_pair):
+    result = measure(case("stress_clamp.spice"), case("stress_clamp_tb.cir"), case(raw))
+    nets = {reading.device.name: reading.device.nets for reading in result.readings}
+    assert nets == {
+        "xdut.xc2": {"d": "vdd", "g": "vss", "s": "vss", "b": "vss"},
+        "xdut.xm1": {"d": "d", "g": "g", "s": "vss", "b": "vss"},
+    }
+    assert (result.device, result.pair) == (worst, pair)
+    assert result.volts == pytest.approx(PROBE_VOLTS, abs=PROBE_TOLERANCE)
+
+    readings = {reading.device.name: reading for reading in result.readings}
+    assert readings[other].worst[0] == other_pair
+    assert readings[other].worst[1] == pytest.approx(1.0, abs=PROBE_TOLERANCE)
+    clamp = readings["xdut.xc2"].pairs
+    for name in ("gs", "gb", "sb"):
+        assert clamp[name] == 0.0, name
+
+    done = run_cli("--netlist", case("stress_clamp.spice"), "--deck", case("stress_clamp_tb.cir"),
+                   "--raw", case(raw))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"max_pair_v": pytest.approx(PROBE_VOLTS, abs=PROBE_TOLERANCE)}
+
+
+@pytest.mark.parametrize("model", ["nmoscl_2", "nmoscl_4"])
+def test_clamp_cells_map_vss_to_gate_source_and_bulk(tmp_path, model):
+    deck, netlist = circuits(tmp_path, "title\nxdut rail vss cell\n.end\n",
+                             f".subckt cell p q\nXC1 p q {model}\n.ends\n")
+    (device,) = flatten(deck, netlist)
+    assert device.nets == {"d": "rail", "g": "vss", "s": "vss", "b": "vss"}
+    result = rate_devices([device], {"rail": 2.6, "vss": 0.2})
+    assert (result.device, result.pair) == ("xdut.xc1", "gd")
+    assert result.volts == pytest.approx(2.4, abs=1e-12)
+
+
+def test_cell_from_unread_include_fails():
+    # the deck puts 2.4 V across the hidden cell's device, which the measurement cannot see
+    voltages = read_operating_point(case("stress_include_op.txt"))
+    assert voltages["d2"] == pytest.approx(PROBE_VOLTS, abs=PROBE_TOLERANCE)
+
+    done = run_cli("--netlist", case("stress_include.spice"), "--deck", case("stress_include_tb.cir"),
+                   "--raw", case("stress_include_op.txt"))
+    assert done.returncode == 1
+    assert figures(done.stdout) == {}
+    errors = [line for line in done.stderr.splitlines() if line.startswith("error:")]
+    assert len(errors) == 1
+    assert "calls subcircuit stress_include_hidden" in errors[0]
 
 
 # failures of the command
@@ -264,7 +491,7 @@ def with_option(option, value, extra=()):
     (with_option("--raw", case("stress_bad_noop.txt")), "no operating point"),
     (with_option("--raw", case("stress_bad_cut.txt")), "23 values for 26 variables"),
     (with_option("--raw", case("stress_nested.spice")), "not an ngspice rawfile"),
-    (with_option("--deck", case("stress_bad_wrongcell_tb.cir")), "no sg13_lv_nmos, sg13_lv_pmos device"),
+    (with_option("--deck", case("stress_bad_wrongcell_tb.cir")), "calls subcircuit iris_clamp_finger"),
     (NESTED + ["--models", "sg13_hv_nmos"], "no sg13_hv_nmos device"),
 ])
 def test_command_fails_without_figure(args, message):
@@ -286,13 +513,52 @@ def test_binary_rawfile_fails(tmp_path, capsys):
 
 # real ngspice runs
 
-def test_stored_rawfile_is_what_ngspice_writes(tmp_path):
-    run_ngspice("stress_nested_tb.cir", ["stress_nested_tb.cir", "stress_nested.spice"], tmp_path)
-    fresh = read_operating_point(tmp_path / "stress_nested_op.txt")
-    stored = read_operating_point(case("stress_nested_op.txt"))
-    assert fresh.keys() == stored.keys()
-    for node, volts in stored.items():
-        assert math.isclose(fresh[node], volts, abs_tol=1e-9), node
+STORED = {
+    "stress_nested_tb.cir": (["stress_nested.spice"], ["stress_nested_op.txt"]),
+    "stress_limit_tb.cir": (["stress_limit.spice"], ["stress_limit_over.txt", "stress_limit_under.txt"]),
+    "stress_order_tb.cir": (["stress_order.spice"], ["stress_order_a.txt", "stress_order_b.txt"]),
+    "stress_ncard_tb.cir": (["stress_ncard.spice"], ["stress_ncard_a.txt", "stress_ncard_b.txt"]),
+    "stress_include_tb.cir": (["stress_include.spice", "stress_include_hidden.spice"],
+                              ["stress_include_op.txt"]),
+    "stress_clamp_tb.cir": (["stress_clamp.spice"], ["stress_clamp_a.txt", "stress_clamp_b.txt"]),
+    "stress_bad_noop_tb.cir": (["stress_nested.spice"], ["stress_bad_noop.txt"]),
+}
+
+
+def vector_values(path):
+    """Every value of every point, keyed by plot, point and vector."""
+    lines = path.read_text().splitlines()
+    values = {}
+    start = 0
+    while start < len(lines):
+        plot = next(line for line in lines[start:] if line.startswith("Plotname:"))
+        variables_at = lines.index("Variables:", start)
+        values_at = lines.index("Values:", start)
+        names = [line.split()[1] for line in lines[variables_at + 1:values_at]]
+        end = next((index for index in range(values_at, len(lines))
+                    if lines[index].startswith("Title:")), len(lines))
+        numbers = " ".join(lines[values_at + 1:end]).split()
+        width = len(names) + 1
+        for point in range(len(numbers) // width):
+            row = numbers[point * width:(point + 1) * width]
+            assert row[0] == str(point), path
+            for name, number in zip(names, row[1:]):
+                values[plot, point, name] = float(number)
+        start = end
+    return values
+
+
+@pytest.mark.parametrize("deck", list(STORED))
+def test_stored_rawfile_is_what_ngspice_writes(tmp_path, deck):
+    inputs, rawfiles = STORED[deck]
+    run_ngspice(deck, [deck, *inputs], tmp_path)
+    for rawfile in rawfiles:
+        fresh = vector_values(tmp_path / rawfile)
+        stored = vector_values(case(rawfile))
+        assert fresh.keys() == stored.keys(), rawfile
+        for key, value in stored.items():
+            # Currents are compared down to 1 pA only, which is the default abstol of ngspice.
+            assert math.isclose(fresh[key], value, rel_tol=1e-9, abs_tol=1e-12), (rawfile, key)
 
 
 def test_hand_calculation(tmp_path):
