@@ -107,7 +107,7 @@ Results
 -------
 
 The figures below are from the whole ``signoff run signoff/iris.toml`` that ``.ci/run`` made on
-a clean clone of commit bd6d03c, on the netlist that ``signoff extract`` writes with wire
+a clean clone of commit 01ed259 (the run at commit bd6d03c gave the same figures), on the netlist that ``signoff extract`` writes with wire
 resistance (``parasitics = "rc"``). ``finger_steady`` holds the rail at vddio with ideal gate
 bias at 0, vddio/3 and 2 vddio/3. Its ``max_pair_v`` comes from the overstress measurement.
 

@@ -127,10 +127,10 @@ ngspice 45 (one thread) on the netlist that ``make extracted`` wrote:
 
 So at tt with vddio 3.3 V the worst device of the finger sees 1.10 V, a third
 of the rail as designed. In the whole run that ``.ci/run`` made on a clean
-clone of commit bd6d03c, the same bench at ss with vddio 3.6 V gave
-``max_pair_v = 1.200108`` on ``xdut.x28 ds``. That run used the measurement
-as it was before N cards and clamp cells were rated, which reads the finger's
-60 X cards the same way.
+clone of commit 01ed259, with the measurement as described here, the same
+bench at ss with vddio 3.6 V gave ``max_pair_v = 1.200108`` on ``xdut.x28 ds``
+and ``rated: 60 devices of sg13_lv_nmos``. The run at commit bd6d03c, before
+N cards and clamp cells were rated, gave the same figure.
 
 Only the first line has the ``name = number`` form that signoff reads, and
 ``--name`` changes its name. ``--all`` adds a line per device with its six
