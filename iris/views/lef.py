@@ -5,7 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("iris.views.lef: error: the klayout Python module is missing (pip install klayout)")
 
 from iris import kit
 from iris.layers import DRAWING, PIN, PR_BOUNDARY, ROUTING, TEXT
