@@ -7,10 +7,17 @@ TEXT = 25
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
+VIA2 = (29, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPVIA2 = (133, 0)
 PR_BOUNDARY = (189, 4)
 
 # routing layers bottom up, by their technology LEF names

@@ -1,8 +1,8 @@
 """The cell generators: one module a cell, each with NAME, PINS and build(layout)."""
 
-from iris.cells import clamp_finger
+from iris.cells import clamp_det, clamp_finger, clamp_lv
 
-MODULES = (clamp_finger,)
+MODULES = (clamp_finger, clamp_det, clamp_lv)
 
 
 def names():

@@ -16,7 +16,8 @@ from iris.views import lef
 
 def write_cell_lef(name, out_folder, gds_folder):
     out = out_folder / f"{name}.lef"
-    lef.write_lef(gds_folder / f"{name}.gds", name, cells.generator(name).PINS, out)
+    module = cells.generator(name)
+    lef.write_lef(gds_folder / f"{name}.gds", name, module.PINS, out, nets=getattr(module, "NETS", ()))
     return out
 
 

@@ -186,9 +186,12 @@ def _cell_box(layout, cell, grid, gds_path):
 
 # Abstract
 
-def build_lef(gds_path, cell_name, pins, site=None, cls="BLOCK"):
+def build_lef(gds_path, cell_name, pins, site=None, cls="BLOCK", nets=()):
     _check_name(cell_name, "cell")
     table = _check_pins(pins)
+    nets = set(nets)
+    if nets & set(table):
+        raise LefError(f"{cell_name}: {', '.join(sorted(nets & set(table)))} named both as pin and as inner net")
     cls = " ".join(str(cls).upper().split())
     if cls not in CLASSES:
         raise LefError(f"class {cls!r} is not one of {', '.join(CLASSES)}")
@@ -236,6 +239,8 @@ def build_lef(gds_path, cell_name, pins, site=None, cls="BLOCK"):
         for name, point, purpose in layer_labels:
             where = f"label {name!r} on {layer_name} ({number}/{purpose}) at {_um(grid.nm(point.x))} {_um(grid.nm(point.y))}"
             _check_name(name, "label")
+            if name in nets and purpose == TEXT:
+                continue
             if name not in table:
                 raise LefError(f"{cell_name}: {where} has no entry in the pin table")
             hits = [
@@ -299,8 +304,8 @@ def build_lef(gds_path, cell_name, pins, site=None, cls="BLOCK"):
     return "\n".join(lines)
 
 
-def write_lef(gds_path, cell_name, pins, out_path, site=None, cls="BLOCK"):
-    text = build_lef(gds_path, cell_name, pins, site=site, cls=cls)
+def write_lef(gds_path, cell_name, pins, out_path, site=None, cls="BLOCK", nets=()):
+    text = build_lef(gds_path, cell_name, pins, site=site, cls=cls, nets=nets)
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w", encoding="ascii", newline="\n") as stream:

@@ -320,6 +320,33 @@ def test_label_without_entry_fails(tmp_path):
         lef_of(tmp_path, gds, {"G1": ("INPUT", "SIGNAL")})
 
 
+def test_inner_net_label_is_not_a_pin(tmp_path):
+    gds = one_box(
+        tmp_path,
+        [(METAL1, [(1, 1), (3, 2)]), (METAL1, [(5, 1), (7, 2)])],
+        [("G1", METAL1_TEXT, (2, 1.5)), ("mid", METAL1_TEXT, (6, 1.5))],
+    )
+    text = lef_of(tmp_path, gds, {"G1": ("INPUT", "SIGNAL")}, nets=["mid"])
+    assert "PIN G1" in text and "PIN mid" not in text
+    assert "RECT 5.000 1.000 7.000 2.000" in text
+
+
+def test_inner_net_on_pin_purpose_fails(tmp_path):
+    gds = one_box(
+        tmp_path,
+        [(METAL1, [(1, 1), (3, 2)]), (METAL1_PIN, [(5, 1), (7, 2)])],
+        [("G1", METAL1_TEXT, (2, 1.5)), ("mid", METAL1_PIN, (6, 1.5))],
+    )
+    with pytest.raises(LefError, match="no entry in the pin table"):
+        lef_of(tmp_path, gds, {"G1": ("INPUT", "SIGNAL")}, nets=["mid"])
+
+
+def test_name_both_pin_and_inner_net_fails(tmp_path):
+    gds = one_box(tmp_path, [(METAL1, [(1, 1), (3, 2)])], [("G1", METAL1_TEXT, (2, 1.5))])
+    with pytest.raises(LefError, match="both as pin and as inner net"):
+        lef_of(tmp_path, gds, {"G1": ("INPUT", "SIGNAL")}, nets=["G1"])
+
+
 def test_entry_without_label_fails(tmp_path):
     gds = one_box(tmp_path, [(METAL1, [(1, 1), (3, 2)])], [("G1", METAL1_TEXT, (2, 1.5))])
     with pytest.raises(LefError, match="no label in the cell for pin G2"):

@@ -1,0 +1,260 @@
+The lv power-rail clamp
+=======================
+
+iris_clamp_lv protects the 3.3 V rail (iovdd to iovss) of the pad ring with
+thin-oxide devices only. A stack of clamp fingers (three sg13_lv_nmos in
+series, see the clamp finger document) carries the discharge current, and the
+detection circuit iris_clamp_det drives the three gates of the stack. On a
+steady rail the detection circuit holds the bottom gate at 0 V and the two
+upper gates at thirds of the rail, so every device of the stack sees a third
+of the rail and stays off. On a fast rise of the rail an RC timer turns three
+PMOS drivers on, and they pull all three gates up for a few hundred
+nanoseconds.
+
+The circuit follows the 3xVDD-tolerant power-rail ESD clamp of the
+high-voltage-tolerant power-rail ESD clamp paper (Ker, Wang, Tang, Su). Its
+Figure 1 is not in our copy, so the detection circuit is rebuilt from the text
+of the paper's section "3xVDD-tolerant power-rail ESD clamp circuit with only
+1xVDD devices". The paper triggers a substrate-triggered SCR at its node f.
+The kit has no SCR model, so our node f is the bottom gate of the NMOS stack,
+and the paper's nodes d and c, which sit at 1.1 V and about 2.2 V on a steady
+rail and follow the rail in an event, drive the middle and top gates.
+
+Reconstruction
+--------------
+
+The paper gives the steady levels of nodes a (2.2 V), e (1.1 V), k (0.6 V)
+and d (1.1 V), and names which devices turn on in an event. From that we take
+the following connections. Quotes are from the section named above. Every
+NMOS whose source is not iovss sits in an isolated PWell (nBuLay with an
+NWell ring tied to iovdd) with its body tied to its source, and every PMOS
+sits in an NWell tied to its own source, so that the bulk pairs see no more
+than the channel pairs.
+
+.. list-table:: Devices of iris_clamp_det (terminals d, g, s, b; resistors 1, 2)
+   :header-rows: 1
+   :widths: 8 18 18 14 42
+
+   * - Device
+     - Kind and size
+     - Terminals
+     - Well
+     - What the connection rests on
+   * - R1
+     - rhigh 0.5/37 um
+     - iovdd, b
+     - substrate
+     - "the RC delay of resistor R1 and capacitor Mc1 in the ESD detection
+       circuit keep node b at a relatively low voltage level". R1 from the
+       rail to b is fixed by the project plan.
+   * - Mc1
+     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - a, b, a, a
+     - isolated PWell at a
+     - Same sentence. The plan puts Mc1 from b to a so that it sees a third
+       of the rail. Our choice: an NMOS with the gate on b, because b is above
+       a both on a steady rail (1.1 V) and in an event, so the channel is
+       inverted and the capacitance is near its oxide value.
+   * - Mp1
+     - sg13_lv_pmos 20/0.13 um, 4 fingers
+     - v, b, iovdd, iovdd
+     - own NWell at iovdd
+     - "M1 and Mp1 can be turned on and therefore the voltage levels at node c
+       and node v rise rapidly", with b low. So Mp1 is a PMOS from the rail to
+       v with its gate on b.
+   * - M1
+     - sg13_lv_pmos 20/0.13 um, 4 fingers
+     - c, b, iovdd, iovdd
+     - shares Mp1's NWell
+     - Same sentence, so M1 is a PMOS from the rail to c, gate on b.
+   * - Mp2
+     - sg13_lv_pmos 20/0.13 um, 4 fingers
+     - d, a, v, v
+     - own NWell at v
+     - "node a and node e are initially floating ... so that M2 and Mp2 can be
+       turned on, and the voltage levels at node r and node d also rise". Mp2
+       is in the substrate driver chain Mp1, Mp2, Mp3, so it runs from v to d.
+       Our choice: gate on a, because a gate on e would put 1.1 V more on Mp1
+       on a steady rail.
+   * - Mp3
+     - sg13_lv_pmos 20/0.13 um, 4 fingers
+     - f, e, d, d
+     - own NWell at d
+     - "node d is biased at 1.1V. Therefore, Mp3 is turned off and there is no
+       trigger current", with e at 1.1 V. So Mp3 runs from d to the trigger
+       node f with its gate on e.
+   * - Mp5
+     - sg13_lv_pmos 0.5/2 um
+     - e, k, d, d
+     - shares Mp3's NWell
+     - "The gate voltage (node k) of Mp5 will be biased at 0.6V ... so that
+       Mp5 is turned on and the node d is biased at 1.1V", and "The RC delay
+       of the turn-on resistance of Mp5 and the parasitic capacitance of Mn1
+       keep the node e in a low voltage level". So Mp5 joins d to e, gate on
+       k, and is weak (2 um long).
+   * - M2
+     - sg13_lv_pmos 4/0.13 um
+     - r, a, c, c
+     - own NWell at c
+     - "M2 and Mp2 can be turned on" with a near 0 V, and r rises with c. So
+       M2 runs from c to r with its gate on a.
+   * - Mp4
+     - sg13_lv_pmos 0.5/0.5 um
+     - a, r, c, c
+     - shares M2's NWell
+     - "the gate voltage (node r) of Mp4 is as high as its source voltage
+       (node c), so that Mp4 is in off state to ensure that the voltage level
+       at node a can be kept in a low voltage level". So Mp4 runs from c to
+       a, gate on r. On a steady rail it is on and holds c at a. We keep it
+       small, so that M2 turns it off before it drags a up with c.
+   * - M5
+     - sg13_lv_nmos 2/0.13 um
+     - u, d, e, e
+     - isolated PWell at e
+     - "the gate voltage of M5 is higher than its source voltage so that M5 is
+       turned on to keep the voltage level at node u in a low voltage level as
+       that at node e". So M5 runs from u to e. Our choice: gate on d, which
+       equals e on a steady rail (M5 off) and rises in an event.
+   * - M6
+     - sg13_lv_pmos 4/0.13 um
+     - e, u, a, a
+     - own NWell at a
+     - "the gate-to-drain voltage of M6 is nearly zero to keep the voltage
+       level at node a around the voltage level at node e plus a threshold
+       voltage of M6". With u near e, M6 is a PMOS from a to e whose gate (u)
+       equals its drain (e), which clamps a one threshold above e.
+   * - Md6
+     - sg13_lv_pmos 0.5/5 um, diode-connected
+     - iovss, iovss, k, k
+     - own NWell at k
+     - "The gate voltage (node k) of Mp5 will be biased at 0.6V due to the
+       body effect of Md6". We read Md6 as the last of a chain of six diodes
+       from the rail to iovss whose taps give a, e and k (Md1 to Md5 below).
+       With each body tied to its source there is no body effect, and k sits
+       at a sixth of the rail (0.55 V at 3.3 V).
+   * - Md1 to Md5
+     - sg13_lv_pmos 0.5/5 um each, diode-connected
+     - Md1 n1, n1, iovdd, iovdd; Md2 a, a, n1, n1; Md3 n3, n3, a, a; Md4 e,
+       e, n3, n3; Md5 k, k, e, e
+     - each its own NWell at its source
+     - Bias devices we add. The text gives a at 2.2 V and e at 1.1 V but not
+       what sets them. Six equal diodes in series divide the rail into equal
+       steps at any corner and temperature, which holds the upper gates of
+       the stack at thirds of the rail.
+   * - Mn1
+     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - iovss, e, iovss, iovss
+     - substrate
+     - "the parasitic capacitance of Mn1 keep the node e in a low voltage
+       level". Our choice: an NMOS capacitor from e to iovss, so that it
+       draws no current on a steady rail.
+   * - Mc2
+     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - e, a, e, e
+     - isolated PWell at e
+     - A device we add. Without a capacitance from a to e, the gate
+       capacitance of the drivers lifts a and b with the rail, and the RC
+       timer loses its hold (on the schematic with 16 fingers the least
+       gate drive at the 2 V point fell from 0.95 V to 0.62 V).
+   * - Mr
+     - sg13_lv_nmos 0.3/2 um
+     - r, a, e, e
+     - isolated PWell at e
+     - A device we add. The text says r follows c in an event but not what
+       holds r on a steady rail. Mr pulls r to e (1.1 V) while a is high, so
+       Mp4 is on and c sits at a. In an event a is low and Mr is weak.
+   * - Mu
+     - sg13_lv_pmos 0.5/1 um
+     - u, e, a, a
+     - shares M6's NWell
+     - A device we add. On a steady rail u must sit at a, or M6 would join a
+       to e. Mu pulls u to a while e is a third below it, and M5 overrides it
+       in an event.
+   * - R2
+     - rhigh 0.5/37 um
+     - f, iovss
+     - substrate
+     - A device we add. The paper's node f is the SCR's trigger node, which
+       has its own path to VSS. Our f is a gate, so R2 holds it at 0 V on a
+       steady rail.
+
+The node names are the paper's (a, b, c, d, e, f, k, r, u, v) and ours for
+the chain (n1, n3). The cell's ports are iovdd, iovss, c, d and f.
+
+Steady rail
+-----------
+
+On a steady rail the chain sets a and e at two thirds and one third of the
+rail and k at one sixth. b is at the rail, so M1 and Mp1 are off. Mr holds r
+at e, Mp4 is on and c follows a. Mp5 is on and d follows e. Mu holds u at a,
+so M6 and M5 are off. Mp3 has its gate and source at one third of the rail
+and is off, and R2 holds f at 0 V. Each device of the stack then has its gate
+at its own source potential and the rail divides by thirds across it.
+
+Event
+-----
+
+On a 0 to 6 V rise in 10 ns, R1 and Mc1 hold b low, and Mc2 and Mn1 hold a
+and e low. Mp1, Mp2 and Mp3 pull f up, M1 pulls c up, and Mp2 pulls d up, so
+all three gates of the stack are driven. M2 lifts r with c and turns Mp4 off,
+so a stays low. M5 pulls u to e, so M6 holds a within a threshold of e.
+
+Voltage rating
+--------------
+
+We hold every terminal pair of every sg13_lv device (gate-source,
+gate-drain, gate-bulk, drain-source, drain-bulk and source-bulk, as absolute
+values) to 1.32 V at every corner. This is the top of the supply range over
+which the kit characterises its 1.2 V logic, not a breakdown or an absolute
+maximum. The SG13G2 Process Specification (Rev. 1.2, section 1) says the
+process has "a thin gate oxide for the 1.2 V digital logic", and the kit's
+standard cell library characterises that logic at 1.08 V (library group
+sg13g2_stdcell_slow_1p08V_125C), 1.2 V (sg13g2_stdcell_typ_1p20V_25C) and
+1.32 V (sg13g2_stdcell_fast_1p32V_m40C), read from the ``nom_voltage`` and
+``operating_conditions`` of each group. The library's second set of corners
+(1.35, 1.5 and 1.65 V) is not used, because its top corner equals the gate
+limit below and is above the limits in the model cards.
+
+The kit states these maxima for the thin-oxide devices, all above our rating:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Process Specification, sections 2.1 to 2.3
+     - SG13G2_dev ngspice models (lv MOS header and model cards)
+     - What we take
+   * - gate-source
+     - "VGS ≤ 1,65 V @ 125°C"
+     - ``VGS_MAX = 1.6``
+     - 1.32 V
+   * - gate-drain, gate-bulk
+     - silent
+     - ``VGD_MAX``, ``VGB_MAX = 1.6``
+     - 1.32 V, as gate-source, because the same oxide carries them
+   * - drain-source
+     - only the breakdown BVDSS (below)
+     - "Maximum drain-source voltage: 1.5", ``VDS_MAX = 1.6``
+     - 1.32 V
+   * - drain-bulk, source-bulk
+     - junction breakdown 12 V (BVNPW, BVPNW, Attachment A, condition A.f3)
+     - ``VDB_MAX``, ``VSB_MAX = 1.6``
+     - 1.32 V, as drain-source
+
+The thin-oxide drain breakdown is BVDSSN013 2.0 V minimum for NMOS,
+BVDSSP013 -2.2 V for PMOS and BVDSSNI013 2.0 V for the isolated NMOS
+(sections 2.1 to 2.3, measured at VGS = VBS = 0 V and 10 nA/um). The rating
+leaves 0.68 V to the lowest of them. The gate oxide is 2.45 nm (TGOXNW) and
+2.65 nm (TGOXPW) thick (section 2.16).
+
+The kit's I/O library characterises iovdd at 3.0, 3.3 and 3.6 V (library
+groups sg13g2_io_slow_1p08V_3p0V_125C, sg13g2_io_typ_1p2V_3p3V_25C and
+sg13g2_io_fast_1p32V_3p6V_m40C). At 3.6 V each of three stacked devices
+carries 1.2 V when the rail divides evenly, which leaves 0.12 V for an uneven
+division. The stretch row clamp_overstress_hi checks that case.
+
+No document gives a breakdown for the isolated PWell to nBuLay junction or
+for NWell and nBuLay to the substrate. The kit's isolbox diode model sets
+``bv = 9.7`` for the isolated PWell to NWell junction and ``bv = 13.54`` for
+the NWell edge to the substrate. These are model parameters, not ratings, but
+they are well above the 3.6 V that those junctions see in the tile.
