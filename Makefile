@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extracted template views test unit taps signoff clean
+.PHONY: all gds lef extracted template views test unit taps signoff kit-clamp clean
 
 all: gds lef template extracted
 
@@ -48,6 +48,11 @@ taps: gds
 
 signoff: all
 	signoff run signoff/iris.toml
+
+# the kit's own power clamp on our clamp benches, a reference for doc/clamp.rst
+kit-clamp:
+	$(PYTHON) -m iris.measure.kit_clamp --corner tt --out build/kit_clamp/tt
+	$(PYTHON) -m iris.measure.kit_clamp --corner ss --out build/kit_clamp/ss
 
 clean:
 	rm -rf build

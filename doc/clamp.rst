@@ -26,10 +26,14 @@ Reconstruction
 The paper gives the steady levels of nodes a (2.2 V), e (1.1 V), k (0.6 V)
 and d (1.1 V), and names which devices turn on in an event. From that we take
 the following connections. Quotes are from the section named above. Every
-NMOS whose source is not iovss sits in an isolated PWell (nBuLay with an
-NWell ring tied to iovdd) with its body tied to its source, and every PMOS
-sits in an NWell tied to its own source, so that the bulk pairs see no more
-than the channel pairs.
+NMOS sits in an isolated PWell (nBuLay with an NWell ring) with its body
+tied to its source, and every PMOS sits in an NWell tied to its own source,
+so that the bulk pairs see no more than the channel pairs. The rings are not
+tied to iovdd. A ring's junction to its PWell and to the substrate is a
+capacitance of a few hundred femtofarads, and a ring on the rail would lift
+the PWell inside with it in an event. So the ring of Mc1 is tied to b, the
+rings of Mc2, M5 and Mr to a, and the ring of Mn1 to e, each at or above its
+PWell.
 
 .. list-table:: Devices of iris_clamp_det (terminals d, g, s, b; resistors 1, 2)
    :header-rows: 1
@@ -53,8 +57,9 @@ than the channel pairs.
      - isolated PWell at a
      - Same sentence. The plan puts Mc1 from b to a so that it sees a third
        of the rail. Our choice: an NMOS with the gate on b, because b is above
-       a both on a steady rail (1.1 V) and in an event, so the channel is
-       inverted and the capacitance is near its oxide value.
+       a both on a steady rail (1.1 V) and in an event. On a steady rail the
+       channel is inverted (2.5 pF at 1.1 V), but in an event b is only 0.1 to
+       0.4 V above a and Mc1 gives 0.4 to 2 pF (0.34 pF at 0 V).
    * - Mp1
      - sg13_lv_pmos 20/0.13 um, 4 fingers
      - v, b, iovdd, iovdd

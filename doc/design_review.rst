@@ -266,3 +266,92 @@ Review of the revised TX and pad plan
      - serious
      - Dropped, as in C3.
      - none needed, the diode is not built
+
+Review of the reconstructed detection circuit
+---------------------------------------------
+
+The detection circuit rebuilt from the clamp paper's text (see the clamp document) was reviewed
+once before it was drawn, by one reviewer with only the requirements, the plan and the
+reconstruction (the device table and the schematic). It worked the cases on the schematic with
+the kit's models, the 16 fingers lumped as one stack (checked against 16 finger instances, 0.841 V
+against 0.847 V of gate drive). Nine faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With estimated layout capacitance (the isolated PWell rings of Mc1, Mc2, M5 and Mr tied
+       to iovdd, NWell junctions, 20 ohm and 300 fF on each gate net) the least gate drive at the
+       2 V point of the ramp falls to 0.05 V at tt and 0.04 V at ss, against 0.7 V. 100 fF from a
+       and e to iovdd alone gives 0.67 V.
+     - serious
+     - The rings no longer sit on the rail. Mc1's ring is tied to b, the rings of Mc2, M5 and Mr
+       to a, and Mn1's to e (0.91 V at tt, 0.83 V at ss with the same estimates). The detection
+       circuit sits under the iovss and core rails, away from iovdd, and gate routing is kept
+       short.
+     - spec row clamp_ramp_on on the extracted tile
+   * - D2
+     - After the clamp fires on a powered rail (3.3 to 6 V in 10 ns, 100 ns, back to 3.3 V), pairs
+       stay above 1.32 V for 12 us at tt and 4.8 us at ss (Mn1 gate-source 2.2 V at 2 us, the
+       bottom stack device 1.46 V drain-source at 5 us). The stack's mid nodes and node v have
+       no DC path, and e and d drain only through the diode chain.
+     - serious
+     - None yet. Ideal 2 Mohm bleeders (mid nodes to d and c, v to a) cut the tail to about 5 us
+       but do not fit the tile as rhigh.
+     - pending row ``project:clamp_recovery``
+   * - D3
+     - Node v floats at cold. A 10 us power-up to 3.6 V at ss and -40 C puts 1.41 V on Mp2
+       drain-source for 28 us.
+     - moderate
+     - None yet. -40 C is outside the specification's corners.
+     - pending row ``project:clamp_cold``
+   * - D4
+     - A 1 us power-up at ss puts 1.35 V on Mp3 and on the bottom stack device for 0.7 us, and a
+       700 ns ramp fires the clamp (867 mA).
+     - moderate
+     - The clamp is rated for supply ramps of 10 us or slower, the power-up row's ramp.
+     - spec row clamp_powerup at 10 us; pending row ``project:clamp_fast_powerup``
+   * - D5
+     - A +0.6 V glitch of 20 ns with 1 ns edges on a powered rail fires the clamp (1.94 A at ss
+       from an ideal source), and it stays on for 0.8 us.
+     - moderate
+     - None yet. The requirements set no noise limit. An RC-triggered clamp fires on any edge
+       fast enough, so the rail's decoupling must keep steps slower.
+     - pending row ``project:clamp_glitch``
+   * - D6
+     - A fall of the rail from 3.3 V to 0 in 100 ns puts 1.64 V on the gate-source of Mp1 and M1,
+       because R1 and Mc1 hold b up.
+     - low
+     - None yet (a diode from b to iovdd was proposed).
+     - pending row ``project:clamp_powerdown``
+   * - D7
+     - A step of the rail from 3.3 to 3.6 V with 1 ns edges puts 1.375 V on Mp2 drain-source for
+       4 ns.
+     - low
+     - None.
+     - pending row ``project:clamp_step``
+   * - D8
+     - The device table said Mc1 is inverted in an event. A C-V run of the 40/5 um NMOS gives
+       0.34 pF at 0 V and 2.1 pF at 0.4 V, and in the ramp b is only 0.1 to 0.4 V above a.
+     - low
+     - The text is corrected.
+     - the clamp document
+   * - D9
+     - The operating point does not converge at ss, -40 C and 3.6 V, and the fallback result
+       shows false 1.47 V pairs. With the kit's isolbox diodes in the netlist it returned a 2.4 A
+       rail current.
+     - moderate
+     - The steady benches run at the specification's corners, where the operating point
+       converges. ngspice errors void a run, so a failed operating point fails the row.
+     - spec rows clamp_overstress, detector_overstress
+
+Noted for the designers, with no limit to judge them against: the highest leakage is at ff and
+125 C (23.5 uA at 3.3 V, above the 20 uA that the ss row allows, but ff is not a specification
+corner), and in the ramp the stack's gates are driven close to the rail, up to 5.9 V gate-source
+on the bottom device, which the models cannot rate.

@@ -1,0 +1,151 @@
+"""Benches of the kit's own power clamp (sg13g2_IOPadIOVdd), a reference for iris_clamp_lv.
+
+Each kit_clamp deck in benches/ is written to the output folder under a header for one corner
+of the locked limits: the kit's model sections, the kit's I/O netlist, temperature, vdd and the
+corner's parameters. ngspice runs it there beside a copy of the kit's .spiceinit. The ramp's
+figures come from iris.measure.ramp when that module is present, and from the deck otherwise.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from iris.kit import ROOT, KitError, kit_root
+
+LIMITS = ROOT / "signoff/iris.limits.toml"
+
+BENCHES = {
+    "kit_clamp_steady": ("leak_na", "ngate_v"),
+    "kit_clamp_ramp": ("gate_min_v", "on_ns", "trigger_v"),
+    "kit_clamp_powerup": ("peak_ma",),
+}
+
+RAMP_END = "10e-9"
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.I | re.M)
+ERROR = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
+
+
+class RunError(Exception):
+    """A bench did not run to its end or did not print its figures."""
+
+
+def corner(name):
+    with LIMITS.open("rb") as file:
+        corners = tomllib.load(file).get("corner", [])
+    for entry in corners:
+        if entry["name"] == name:
+            return entry
+    raise RunError(f"{LIMITS.name} has no corner {name}")
+
+
+def header(kit, entry):
+    models = kit / "libs.tech/ngspice/models"
+    process = entry["process"]
+    sections = [
+        ("MOSlv", f"mos_{process}"),
+        ("MOShv", f"mos_{process}"),
+        ("RES", f"res_{entry['res']}"),
+        ("CAP", f"cap_{entry['cap']}"),
+        ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
+    ]
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
+    lines.append(f".include {kit}/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
+    lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
+    return lines
+
+
+def write_deck(bench, folder, lines):
+    title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
+    deck = folder / f"{bench}.sp"
+    deck.write_text("\n".join([title, "", *lines, "", body.lstrip("\n")]))
+    return deck
+
+
+def figures(text, names, source):
+    found = {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"{source} printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def run_deck(deck, environment):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    if result.returncode != 0:
+        raise RunError(f"{deck.name}: ngspice ended with code {result.returncode}, see {deck.with_suffix('.log').name}")
+    error = ERROR.search(log)
+    if error:
+        line = log[error.start():].splitlines()[0].strip()
+        raise RunError(f"{deck.name}: {line}")
+    return log
+
+
+def ramp_tool(raw):
+    result = subprocess.run([sys.executable, "-m", "iris.measure.ramp", "--raw", str(raw), "--ramp-end", RAMP_END],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"iris.measure.ramp ended with code {result.returncode}: {result.stderr.strip()}")
+    notes = [line.strip() for line in result.stderr.splitlines() if line.strip()]
+    return figures(result.stdout, BENCHES["kit_clamp_ramp"], "iris.measure.ramp"), notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m iris.measure.kit_clamp",
+        description="Run the benches of the kit's power clamp sg13g2_IOPadIOVdd at one corner.")
+    parser.add_argument("--corner", required=True, choices=("tt", "ss"))
+    parser.add_argument("--out", required=True, type=Path, help="folder for the decks, logs and rawfiles")
+    args = parser.parse_args(argv)
+
+    try:
+        kit = kit_root()
+        entry = corner(args.corner)
+    except (KitError, RunError) as error:
+        print(f"iris.measure.kit_clamp: error: {error}", file=sys.stderr)
+        return 1
+
+    folder = args.out.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+
+    # The kit's .spiceinit finds its models through PDK, which may name another kit in this shell.
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, SPICE_USERINIT_DIR=str(folder))
+
+    lines = header(kit, entry)
+    failed = False
+    for bench, names in BENCHES.items():
+        start = time.monotonic()
+        try:
+            log = run_deck(write_deck(bench, folder, lines), environment)
+            found = figures(log, names, bench)
+            notes = [line.strip() for line in log.splitlines() if line.startswith("note:")]
+            if bench == "kit_clamp_ramp":
+                for name, value in found.items():
+                    print(f"{bench}.deck_{name} = {value:.6g}")
+                found, notes = ramp_tool(folder / "ramp.raw")
+        except RunError as error:
+            print(f"iris.measure.kit_clamp: error: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for name, value in found.items():
+            print(f"{bench}.{name} = {value:.6g}")
+        for note in notes:
+            print(f"{bench}: {note}")
+        print(f"{bench}: {args.corner}, {time.monotonic() - start:.1f} s")
+
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
