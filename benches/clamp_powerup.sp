@@ -8,8 +8,16 @@ xdut iovdd 0 vdd 0 iris_clamp_lv
 
 .control
 set num_threads=1
+
+* The step count bounds the run; one that stops short of 12 us is void.
+stop after 100000
 tran 5n 12u
-meas tran peak_ma max -i(vrail)*1e3 from=0 to=10u
+if time[length(time)-1] < 11.999u
+  echo "error: clamp_powerup stopped at its step limit"
+  quit 1
+end
+let rail_ma = -i(vrail)*1e3
+meas tran peak_ma max rail_ma from=0 to=10u
 .endc
 
 .end

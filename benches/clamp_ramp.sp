@@ -6,7 +6,14 @@ xdut iovdd 0 vdd 0 iris_clamp_lv
 
 .control
 set num_threads=1
+
+* The step count bounds the run; one that stops short of 310 ns is void.
+stop after 200000
 tran 50p 310n
+if time[length(time)-1] < 309.99n
+  echo "error: clamp_ramp stopped at its step limit"
+  quit 1
+end
 
 * gate-source voltage of every stack device
 let gs_bottom = v(xdut.f)

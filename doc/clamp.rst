@@ -52,9 +52,9 @@ PWell.
        circuit keep node b at a relatively low voltage level". R1 from the
        rail to b is fixed by the project plan.
    * - Mc1
-     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - sg13_lv_nmos 39.6/5 um, 4 fingers, as a capacitor
      - a, b, a, a
-     - isolated PWell at a
+     - isolated PWell at a, ring at b
      - Same sentence. The plan puts Mc1 from b to a so that it sees a third
        of the rail. Our choice: an NMOS with the gate on b, because b is above
        a both on a steady rail (1.1 V) and in an event. On a steady rail the
@@ -63,7 +63,7 @@ PWell.
    * - Mp1
      - sg13_lv_pmos 20/0.13 um, 4 fingers
      - v, b, iovdd, iovdd
-     - own NWell at iovdd
+     - NWell at iovdd
      - "M1 and Mp1 can be turned on and therefore the voltage levels at node c
        and node v rise rapidly", with b low. So Mp1 is a PMOS from the rail to
        v with its gate on b.
@@ -75,7 +75,7 @@ PWell.
    * - Mp2
      - sg13_lv_pmos 20/0.13 um, 4 fingers
      - d, a, v, v
-     - own NWell at v
+     - NWell at v
      - "node a and node e are initially floating ... so that M2 and Mp2 can be
        turned on, and the voltage levels at node r and node d also rise". Mp2
        is in the substrate driver chain Mp1, Mp2, Mp3, so it runs from v to d.
@@ -84,7 +84,7 @@ PWell.
    * - Mp3
      - sg13_lv_pmos 20/0.13 um, 4 fingers
      - f, e, d, d
-     - own NWell at d
+     - NWell at d
      - "node d is biased at 1.1V. Therefore, Mp3 is turned off and there is no
        trigger current", with e at 1.1 V. So Mp3 runs from d to the trigger
        node f with its gate on e.
@@ -100,7 +100,7 @@ PWell.
    * - M2
      - sg13_lv_pmos 4/0.13 um
      - r, a, c, c
-     - own NWell at c
+     - NWell at c
      - "M2 and Mp2 can be turned on" with a near 0 V, and r rises with c. So
        M2 runs from c to r with its gate on a.
    * - Mp4
@@ -113,9 +113,9 @@ PWell.
        a, gate on r. On a steady rail it is on and holds c at a. We keep it
        small, so that M2 turns it off before it drags a up with c.
    * - M5
-     - sg13_lv_nmos 2/0.13 um
+     - sg13_lv_nmos 2/0.13 um, 2 fingers
      - u, d, e, e
-     - isolated PWell at e
+     - isolated PWell at e, ring at a
      - "the gate voltage of M5 is higher than its source voltage so that M5 is
        turned on to keep the voltage level at node u in a low voltage level as
        that at node e". So M5 runs from u to e. Our choice: gate on d, which
@@ -123,7 +123,7 @@ PWell.
    * - M6
      - sg13_lv_pmos 4/0.13 um
      - e, u, a, a
-     - own NWell at a
+     - NWell at a
      - "the gate-to-drain voltage of M6 is nearly zero to keep the voltage
        level at node a around the voltage level at node e plus a threshold
        voltage of M6". With u near e, M6 is a PMOS from a to e whose gate (u)
@@ -131,7 +131,7 @@ PWell.
    * - Md6
      - sg13_lv_pmos 0.5/5 um, diode-connected
      - iovss, iovss, k, k
-     - own NWell at k
+     - NWell at k
      - "The gate voltage (node k) of Mp5 will be biased at 0.6V due to the
        body effect of Md6". We read Md6 as the last of a chain of six diodes
        from the rail to iovss whose taps give a, e and k (Md1 to Md5 below).
@@ -141,30 +141,30 @@ PWell.
      - sg13_lv_pmos 0.5/5 um each, diode-connected
      - Md1 n1, n1, iovdd, iovdd; Md2 a, a, n1, n1; Md3 n3, n3, a, a; Md4 e,
        e, n3, n3; Md5 k, k, e, e
-     - each its own NWell at its source
+     - each an NWell at its source
      - Bias devices we add. The text gives a at 2.2 V and e at 1.1 V but not
        what sets them. Six equal diodes in series divide the rail into equal
        steps at any corner and temperature, which holds the upper gates of
        the stack at thirds of the rail.
    * - Mn1
-     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - sg13_lv_nmos 39.6/5 um, 4 fingers, as a capacitor
      - iovss, e, iovss, iovss
-     - substrate
+     - isolated PWell at iovss, ring at e
      - "the parasitic capacitance of Mn1 keep the node e in a low voltage
        level". Our choice: an NMOS capacitor from e to iovss, so that it
        draws no current on a steady rail.
    * - Mc2
-     - sg13_lv_nmos 40/5 um, 8 fingers, as a capacitor
+     - sg13_lv_nmos 39.6/5 um, 4 fingers, as a capacitor
      - e, a, e, e
-     - isolated PWell at e
+     - isolated PWell at e, ring at a
      - A device we add. Without a capacitance from a to e, the gate
        capacitance of the drivers lifts a and b with the rail, and the RC
        timer loses its hold (on the schematic with 16 fingers the least
        gate drive at the 2 V point fell from 0.95 V to 0.62 V).
    * - Mr
-     - sg13_lv_nmos 0.3/2 um
+     - sg13_lv_nmos 0.8/5 um, 2 fingers
      - r, a, e, e
-     - isolated PWell at e
+     - isolated PWell at e, ring at a
      - A device we add. The text says r follows c in an event but not what
        holds r on a steady rail. Mr pulls r to e (1.1 V) while a is high, so
        Mp4 is on and c sits at a. In an event a is low and Mr is weak.
@@ -203,6 +203,61 @@ On a 0 to 6 V rise in 10 ns, R1 and Mc1 hold b low, and Mc2 and Mn1 hold a
 and e low. Mp1, Mp2 and Mp3 pull f up, M1 pulls c up, and Mp2 pulls d up, so
 all three gates of the stack are driven. M2 lifts r with c and turns Mp4 off,
 so a stays low. M5 pulls u to e, so M6 holds a within a threshold of e.
+
+The tile
+--------
+
+iris_clamp_lv is one pad slot, 80 x 180 um, with the template's rails on
+TopMetal1 and TopMetal2 across its whole width, so that it abuts the kit's
+I/O cells in the ring. The vdd and vss rails pass through and connect to
+nothing inside. Sixteen fingers sit in four rows of four under the 3.3 V
+rails, and the detection circuit sits at the top, under the iovss and core
+rails and away from iovdd.
+
+.. list-table:: Floorplan (y in um from the pad edge)
+   :header-rows: 1
+
+   * - Rows
+     - Content
+     - Source bus to iovss
+     - Drain bus to iovdd
+   * - 8.0 to 37.1
+     - fingers 1 to 4
+     - straight up, under iovss
+     - Metal5 strap up to the iovdd rail at 66 um
+   * - 40.0 to 69.1
+     - fingers 5 to 8
+     - straight up, under iovss
+     - straight up, under iovdd
+   * - 70.0 to 99.1
+     - fingers 9 to 12
+     - Metal3 to the gaps between fingers, Metal5 down to iovss at 56 um
+     - straight up, under iovdd
+   * - 100.0 to 129.1
+     - fingers 13 to 16, mirrored
+     - straight up, under iovss at 126 um
+     - straight up, under iovdd
+   * - 131.0 to 177.5
+     - iris_clamp_det
+     - straight up to the iovss rail
+     - Metal5 strap down to the iovdd rail at 115 um
+
+Each row has three Metal3 buses that join the fingers' gate lines (G1 to
+node f, G2 to d, G3 to c), and three Metal4 trunks between the second and
+third column join the buses of all rows to the detection circuit's outputs.
+The tile labels c, d, f, the detection circuit's a, e and k, and both mid
+nodes of every finger (xf1_mid1 and so on) in its top cell, so that the
+benches can probe them on a patched layout too.
+
+The detection circuit's layout is 72.0 x 46.5 um inside a ptap1 guard ring on
+iovss. The three capacitors and Mr fill the left column and the top, R1 and
+R2 run up the gap next to them, the PMOS drivers sit in the middle, and the
+diode chain Md1 to Md6 forms a column at the right. PMOS of one source net
+share a well (M1 with Mp1, M2 with Mp4, Mp3 with Mp5, M6 with Mu), and wells
+of different nets keep 3.2 um apart, because the kit's ntap1 draws nBuLay
+out to the well's edge (NBL.c). The cell uses Metal1 to Metal3 only, so the
+tile can run its Metal4 and Metal5 over it. Its pins sit on the bottom edge,
+where the tile's trunks and rail stacks land.
 
 Voltage rating
 --------------

@@ -304,11 +304,20 @@ def _source_and_drain_straps(pen, full, strips, w, drain_bus):
             pen.rect(METAL1, strip.left, SOURCE_BUS[1], strip.right, 0)
         else:
             centre = strip.center().x
-            pen.rect(METAL1, centre - 0.105, 0, centre + 0.105, w)
+            grow = _strap_growth(w)
+            pen.rect(METAL1, centre - 0.105, -grow, centre + 0.105, w + grow)
             pen.rect(METAL2, centre - 0.145, 0.05, centre + 0.145, strap_top)
             for y in _positions(0.1, w - 0.1, VIA1_SIZE, VIA1_SPACE):
                 pen.rect(VIA1, centre - 0.095, y, centre + 0.095, y + VIA1_SIZE)
     full.rect(METAL2, *drain_bus)
+
+
+def _strap_growth(w):
+    """How far a drain strip's Metal1 must reach past each end of a narrow finger to hold the M1.d area."""
+    short = METAL_AREA["Metal1"] / 0.21 - w
+    if short <= 0:
+        return 0.0
+    return round(math.ceil(round(short / 2 / GRID, 6)) * GRID, 3)
 
 
 def _gate_bar(pen, gates, w):

@@ -53,7 +53,24 @@ DET_ORIGIN = (4.0, 131.0)
 DRAIN_LANDING = {0: (66.0, 69.0)}
 SOURCE_GAPS = {2: ((18.5, 21.5), (18.5, 21.5), (54.8, 57.9), (54.8, 57.9))}
 SOURCE_LANDING = (56.0, 59.5)
+SOURCE_TOP_LANDING = (126.0, 128.6)
 DET_IOVDD_LANDING = (115.0, 119.0)
+
+# Metal5 bridges across the gaps between the bands of one rail, in each column over
+# STACK_X, so that each rail is one piece of metal inside the tile
+BRIDGES = (((30.0, 32.5), (34.5, 36.5)), ((88.5, 91.5), (93.5, 96.0)))
+
+
+def wells():
+    """The junction diodes of the tile's wells as (model, nets, w, l), on the flat netlist's net names."""
+    frame = pcells.measure_iso_nmos(clamp_finger.FINGERS, clamp_finger.FINGER_WIDTH)
+    found = []
+    for index in range(1, FINGER_COUNT + 1):
+        for pwell in ("iovss", f"xf{index}_mid1", f"xf{index}_mid2"):
+            found.append(("isolbox", (pwell, "iovdd", "iovss"), frame.width, frame.height))
+    for model, nets, width, length in clamp_det.wells():
+        found.append((model, tuple(net if net in clamp_det.PINS else f"xdet_{net}" for net in nets), width, length))
+    return found
 
 
 def _row_rect(row, x1, x2, y1, y2, column):
@@ -138,8 +155,10 @@ def build(layout):
                 pen.rect(METAL3, min(bus[0], gap_left), bus[1], max(bus[2], gap_right), bus[3])
                 pcells.via_stack(pen, gap_left, bus[1], gap_right, bus[3], "Metal3", "Metal5")
                 low, high = SOURCE_LANDING
-                pen.rect(drawing("Metal5"), gap_left, low, gap_right, bus[3])
+                top_low, top_high = SOURCE_TOP_LANDING
+                pen.rect(drawing("Metal5"), gap_left, low, gap_right, top_high)
                 pcells.via_stack(pen, gap_left, low, gap_right, high, "Metal5", "TopMetal1")
+                pcells.via_stack(pen, gap_left, top_low, gap_right, top_high, "Metal5", "TopMetal1")
             else:
                 pcells.via_stack(pen, *_clip(source, iovss), "Metal2", "TopMetal1")
 
@@ -152,6 +171,15 @@ def build(layout):
             pcells.via_stack(pen, *strap, "Metal2", "Metal5")
             pen.rect(drawing("Metal5"), strap[0], min(strap[1], low), strap[2], max(strap[3], high))
             pcells.via_stack(pen, strap[0], low, strap[2], high, "Metal5", "TopMetal1")
+
+    # bridges between the bands of each rail
+    for column in range(COLUMNS):
+        for lower, upper in BRIDGES:
+            x1 = LEFT + column * FINGER_WIDTH + STACK_X[0]
+            x2 = LEFT + column * FINGER_WIDTH + STACK_X[1]
+            pen.rect(drawing("Metal5"), x1, lower[0], x2, upper[1])
+            pcells.via_stack(pen, x1, lower[0], x2, lower[1], "Metal5", "TopMetal1")
+            pcells.via_stack(pen, x1, upper[0], x2, upper[1], "Metal5", "TopMetal1")
 
     # gate buses to the trunks
     trunk_low, trunk_high = None, None
@@ -183,6 +211,7 @@ def build(layout):
         if not (box.left <= x - TRUNK_WIDTH / 2 and x + TRUNK_WIDTH / 2 <= box.right):
             raise RuntimeError(f"{clamp_det.NAME} pin {net} at {box} is not under its trunk at x = {x}")
         pcells.via_stack(pen, box.left, box.bottom, box.right, box.top, "Metal2", "Metal4")
+        pen.rect(METAL4, x - TRUNK_WIDTH / 2, trunk_high, x + TRUNK_WIDTH / 2, box.top)
     box = pins["iovss"]
     pcells.via_stack(pen, *_clip((box.left, box.bottom, box.right, box.top), iovss), "Metal2", "TopMetal1")
     box = pins["iovdd"]

@@ -5,8 +5,10 @@ sg13g2_io cells and brings a 3.3 V power-rail ESD clamp made only of thin-oxide 
 current-mode TX lane, an RX lane, termination, bias, spacer and corner tiles. Every layout is
 drawn by our own generators in Python on klayout.db, with the kit's PCells for devices.
 
-Today the library holds one cell, the clamp finger `iris_clamp_finger` (three sg13_lv_nmos in
-series, each in its own isolated PWell); every other cell of the plan is listed as not built on
+Today the library holds the lv power-rail clamp: the clamp finger `iris_clamp_finger` (three
+sg13_lv_nmos in series, each in its own isolated PWell), its detection circuit `iris_clamp_det`,
+and the 80 x 180 um clamp tile `iris_clamp_lv` that holds one detection circuit and 16 fingers
+under the pad ring's rails. Every other cell of the plan is listed as not built on
 `signoff/pending`.
 
 ## On a fresh machine
@@ -29,7 +31,7 @@ prints `signoff/pending` and the time each step took.
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | ngspice 45 | benches, one thread a run |
 | OpenROAD | a LEF test reads our abstracts with it |
-| Python 3.11 with pytest, pdftotext (poppler-utils) | own tools and their tests, the template reader |
+| Python 3.11 with pytest, spicelib and numpy, pdftotext (poppler-utils) | own tools and their tests, rawfiles, the template reader |
 
 ## Sign-off
 
@@ -49,7 +51,7 @@ reports N/A there: nothing was compared, which is not a pass.
 |---|---|
 | `iris/` | the technology side: template and its reader, layer table, kit paths, PCell library, SPICE and LEF readers, `build` (GDS of every cell) |
 | `iris/cells/` | one generator a cell (`clamp_finger.py` makes `iris_clamp_finger`); `iris/cells/__init__.py` is the one cell registry |
-| `iris/measure/` | our measurements and checks: overstress (`stress`), tap policy (`taps`) |
+| `iris/measure/` | our measurements and checks: overstress (`stress`), clamp gate drive over a ramp (`ramp`), tap policy (`taps`), the kit's clamp on our benches (`kit_clamp`) |
 | `iris/views/` | view writers: LEF (`python3 -m iris.views lef`) |
 | `cells/` | schematics (`CELL.spice`), written by hand |
 | `lef/` | LEF abstracts, generated from the layouts and committed |
@@ -64,3 +66,7 @@ fails when `signoff/iris.toml` lists other cells.
 GDS, extracted netlists, waveforms and sign-off reports stay in `build/` and are never committed.
 After a change to a generator, `make views` copies the rebuilt LEF and template over the
 committed ones, and `signoff run` checks that they are equal.
+
+`make kit-clamp` runs the kit's own power clamp (sg13g2_IOPadIOVdd, from the kit's SPICE) on our
+steady, ramp and power-up stimuli at tt and ss, as a reference for the clamp document. It is not
+part of `make test`.
