@@ -259,6 +259,153 @@ out to the well's edge (NBL.c). The cell uses Metal1 to Metal3 only, so the
 tile can run its Metal4 and Metal5 over it. Its pins sit on the bottom edge,
 where the tile's trunks and rail stacks land.
 
+Results
+-------
+
+The figures below are from the sign-off run of commit fdddf16 on the
+netlists that ``signoff extract`` writes (resistance and capacitance of the
+wiring), at tt (25 C) and ss (125 C). The ramp, steady and power-up benches
+are benches/clamp_ramp.sp, clamp_steady.sp and clamp_powerup.sp.
+
+.. list-table:: iris_clamp_lv, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - largest terminal pair, rail at 3.3 V (clamp_overstress)
+     - 1.105 V
+     - 1.105 V
+     - 1.32 V at most
+   * - largest terminal pair, rail at 3.6 V (clamp_overstress_hi, stretch)
+     - 1.207 V
+     - 1.205 V
+     - 1.32 V at most
+   * - rail current, clamp off (clamp_leak_tt, clamp_leak_ss)
+     - 343 nA
+     - 747 nA
+     - 1000 nA at tt, 20000 nA at ss
+   * - least stack gate drive, rail from 2 V to the ramp's end (clamp_ramp_on)
+     - 0.835 V
+     - 0.813 V
+     - 0.7 V at least
+   * - gates above 0.7 V after the ramp (clamp_hold)
+     - 300 ns or more
+     - 300 ns or more
+     - 100 ns at least
+   * - rail voltage at 10 mA (clamp_trigger, stretch)
+     - 1.55 V
+     - 1.54 V
+     - 4.6 V at most
+   * - peak rail current, 10 us power-up (clamp_powerup)
+     - 0.97 uA
+     - 1.55 uA
+     - 1.0 mA at most
+
+The hold time is a lower bound, because the gates are still above 0.7 V when
+the bench ends at 310 ns. The trigger figure includes the charging current
+of the tile's capacitance, since the bench reads the rail current. The
+detection circuit alone leaks 281 nA at tt and 225 nA at ss, and the sixteen
+fingers the rest.
+
+The least gate drive was checked once against a second simulation. The same
+bench on the hand-written schematics (``signoff sim signoff/iris.toml ramp
+--schematic --corner tt``) gives 0.844 V, against 0.835 V on the extracted
+tile.
+
+Magic's extraction carries no junction of a well (the finger's netlist holds
+only wiring capacitors), so the ring and NWell junctions that the design
+review found decisive are not in the figures above.
+``python3 -m iris.measure.wells`` runs the same ramp on the extracted netlist
+with the kit's isolbox and ddnwpsub diodes added for every well that the
+generators draw (listed by ``iris.cells.clamp_lv.wells()``).
+
+Beside the paper
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Paper
+     - Ours, tt
+     - Ours, ss
+   * - node a on a steady 3.3 V rail
+     - 2.2 V
+     - 2.200 V
+     - 2.205 V
+   * - node e
+     - 1.1 V
+     - 1.101 V
+     - 1.105 V
+   * - node k
+     - 0.6 V
+     - 0.550 V
+     - 0.553 V
+   * - trigger with the detection circuit
+     - 4.6 V (TLP)
+     - 1.55 V
+     - 1.54 V
+   * - trigger without it
+     - 12.7 V (TLP)
+     - none up to 6 V
+     - none up to 6 V
+
+Node k sits lower than the paper's because our chain has no body effect,
+each device's body being tied to its source, so k is a sixth of the rail.
+The trigger figures are not alike. The paper's are TLP measurements of an
+SCR, whose trigger without the detection circuit is junction breakdown. Ours
+is the rail voltage of an ideal 10 ns ramp at which the channels of the
+stack carry 10 mA, and the kit's models have no breakdown. With the gates
+held as on a steady rail (f at 0, d and c at a third and two thirds of the
+rail; the study deck benches/stack_nodet.sp, run by hand on the schematic),
+the rail current peaks at 0.41 mA of charging current and settles at 0.5 uA
+at tt and 0.9 uA at ss, so the stack never reaches 10 mA below 6 V.
+
+The kit's clamp
+---------------
+
+The kit's own power clamp, sg13g2_IOPadIOVdd, is an RC-triggered
+sg13_hv_nmos with an inverter. ``make kit-clamp`` runs it from the kit's
+SPICE on the same steady, ramp and power-up stimuli (figures of the run at
+commit 6ce67c3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - iris_clamp_lv, tt / ss
+     - sg13g2_IOPadIOVdd, tt / ss
+   * - rail current on a steady 3.3 V rail
+     - 343 nA / 747 nA
+     - 0.08 nA / 8.2 nA
+   * - least gate drive in the ramp window
+     - 0.835 V / 0.813 V
+     - 1.94 V / 1.93 V
+   * - gates above 0.7 V after the ramp
+     - 300 ns or more
+     - 300 ns or more
+   * - rail voltage at 10 mA
+     - 1.55 V / 1.54 V
+     - 1.39 V / 1.41 V
+   * - peak current, 10 us power-up
+     - 0.97 uA / 1.55 uA
+     - 2.05 uA / 2.41 uA
+   * - area
+     - 14400 um2, the whole slot (16 fingers 8462 um2, detection circuit 3348 um2)
+     - 5903 um2 of clamp, resistor and inverter inside its 14400 um2 pad cell
+
+Ours leaks far more, because the detection circuit draws 281 nA at tt to
+hold its nodes at thirds of the rail, and thin-oxide devices leak more than
+thick-oxide ones. Its gate drive
+is lower, since each gate of a stack may only be driven to a third of the
+rail above its own source. The kit's netlist needs two changes to run in
+ngspice, both in its decks: the body of its rppd resistors (``sub!``) is made
+global and held at iovss, and the transit time of the antenna diode model on
+its gate is set to 0, because the transient otherwise stalls at femtosecond
+steps.
+
 Voltage rating
 --------------
 

@@ -9,7 +9,10 @@ its own protection cell, now a thick-oxide sg13_hv_nmos clamp driven by a trigge
 and the TX switch sits under a thick-oxide cascode whose gate is fed from iovdd through about 1 us.
 Link, logic and arc checks are made on the lane tiles and on iris_lanes4, so no bench simulates the
 fingers of a clamp tile. Mc1 is a MOS capacitor, because a MIM plate cannot lie under the TopMetal1
-rails, and the TX pads are modelled two-state, with a released pair read as both high.
+rails, and the TX pads are modelled two-state, with a released pair read as both high. In the
+clamp's detection circuit the isolation rings of the NMOS sit on the circuit's own nodes rather
+than on iovdd, so that their junctions hold those nodes low in an event, and the ramp is checked
+once more with the well junctions that the extraction leaves out.
 
 The tables give each failing case in our own words, as the document "Design review of the iris-pad
 plan" records it, with its severity, the fix and the test or run that covers it. A cover that does
@@ -295,7 +298,8 @@ against 0.847 V of gate drive). Nine faults were found.
        to a, and Mn1's to e (0.91 V at tt, 0.83 V at ss with the same estimates). The detection
        circuit sits under the iovss and core rails, away from iovdd, and gate routing is kept
        short.
-     - spec row clamp_ramp_on on the extracted tile
+     - spec rows clamp_ramp_on on the extracted tile, and clamp_ramp_wells, the same ramp
+       with the kit's junction diodes of every well added, because the extraction has none
    * - D2
      - After the clamp fires on a powered rail (3.3 to 6 V in 10 ns, 100 ns, back to 3.3 V), pairs
        stay above 1.32 V for 12 us at tt and 4.8 us at ss (Mn1 gate-source 2.2 V at 2 us, the

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,6 +50,13 @@ def load_device_library():
         path = str(klayout_dir / place)
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes a preprocessed module into the temp folder and deletes it after
+    # the import, so two builds at once race on one file. Each import gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="iris-kit-") as folder:
+        shared, tempfile.tempdir = tempfile.tempdir, folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     return db.Library.library_by_name("SG13_dev")

@@ -85,3 +85,15 @@ def test_make_without_pdk_root_stops_with_one_line(tmp_path):
                env=without_kit(tmp_path))
     lines = one_error_line(done)
     assert "iris.build: error: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2" in lines
+
+
+def test_builds_at_once_do_not_race_in_the_kit_library(tmp_path):
+    # The kit's PCell library writes and deletes one preprocessed file in the temp folder on import.
+    runs = [
+        subprocess.Popen([sys.executable, "-m", "iris.build", "--out", str(tmp_path / str(index)), "iris_clamp_finger"],
+                         cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        for index in range(4)
+    ]
+    for run in runs:
+        out, err = run.communicate(timeout=300)
+        assert run.returncode == 0, err
