@@ -231,7 +231,7 @@ rails and away from iovdd.
      - straight up, under iovdd
    * - 70.0 to 99.1
      - fingers 9 to 12
-     - Metal3 to the gaps between fingers, Metal5 down to iovss at 56 um
+     - Metal3 to the gaps between fingers, Metal5 to iovss at 56 and 126 um
      - straight up, under iovdd
    * - 100.0 to 129.1
      - fingers 13 to 16, mirrored
@@ -241,6 +241,12 @@ rails and away from iovdd.
      - iris_clamp_det
      - straight up to the iovss rail
      - Metal5 strap down to the iovdd rail at 115 um
+
+The two iovdd bands and the lower two iovss bands of TopMetal1 are split by
+2 um gaps, so Metal5 bridges in every column join them, and the source
+straps of the third row join the middle iovss band to the top one. Each rail
+is then one piece of metal inside the tile, not joined only through the
+substrate or the ring.
 
 Each row has three Metal3 buses that join the fingers' gate lines (G1 to
 node f, G2 to d, G3 to c), and three Metal4 trunks between the second and
@@ -262,7 +268,7 @@ where the tile's trunks and rail stacks land.
 Results
 -------
 
-The figures below are from the sign-off run of commit fdddf16 on the
+The figures below are from the sign-off run of commit 0776ddf on the
 netlists that ``signoff extract`` writes (resistance and capacitance of the
 wiring), at tt (25 C) and ss (125 C). The ramp, steady and power-up benches
 are benches/clamp_ramp.sp, clamp_steady.sp and clamp_powerup.sp.
@@ -319,7 +325,11 @@ only wiring capacitors), so the ring and NWell junctions that the design
 review found decisive are not in the figures above.
 ``python3 -m iris.measure.wells`` runs the same ramp on the extracted netlist
 with the kit's isolbox and ddnwpsub diodes added for every well that the
-generators draw (listed by ``iris.cells.clamp_lv.wells()``).
+generators draw (listed by ``iris.cells.clamp_lv.wells()``, 64 wells from the
+drawn outlines), and the row clamp_ramp_wells holds it to 0.7 V too. It gives
+0.937 V at tt and 0.882 V at ss in the sign-off run of commit 0776ddf, more
+than without the wells, because the rings of the detection circuit hold its
+nodes to the substrate rather than to the rail.
 
 Beside the paper
 ----------------

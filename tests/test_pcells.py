@@ -186,3 +186,12 @@ def test_pmos_well_ties_keep_contact_space(finger_width):
 def test_iso_nmos_side_ties_keep_contact_space():
     layout, cell, _ = drawn(pcells.draw_iso_nmos, 2, 10.0)
     assert close_contacts(layout, cell) == 0
+
+
+@pytest.mark.parametrize("finger_width, grows", [(0.40, True), (0.42, True), (0.43, False), (5.0, False)])
+def test_narrow_drain_strips_keep_metal1_area(finger_width, grows):
+    # M1.d asks 0.09 um2 of Metal1; a 0.21 um strip over a finger under 0.43 um holds less.
+    growth = pcells._strap_growth(finger_width)
+    assert (growth > 0) == grows
+    assert 0.21 * (finger_width + 2 * growth) >= pcells.METAL_AREA["Metal1"] - 1e-9
+    assert growth <= 0.03

@@ -5,17 +5,14 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 import pytest
 from spicelib import RawRead
 
-from iris.kit import ROOT
 from iris.measure.ramp import RampError, main, measure, read_waveforms
+from tests.measure.common import case, figures, run_module
 
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 RAMP_END = 10e-9
 
 # hand figures for ramp_hand_tb.cir: gs_m2 = 4 V - 2.8 V at 7 ns, gs_m1 falls
@@ -26,23 +23,8 @@ HAND_TOLERANCE = 1e-6
 PRINTED_TOLERANCE = 2e-6
 
 
-def case(name):
-    return CASES / name
-
-
 def run_cli(*args):
-    return subprocess.run(
-        [sys.executable, "-m", "iris.measure.ramp", *map(str, args)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_module("iris.measure.ramp", *args)
 
 
 def edges(prefix, *extra):

@@ -5,18 +5,15 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
 from iris import kit
-from iris.kit import ROOT
 from iris.measure.stress import (
     KIT_LEAVES, PAIRS, THIN_OXIDE, StressError, flatten, main, measure, rate_devices)
 from iris.spice import SpiceError, read_circuit, read_operating_point
+from tests.measure.common import case, figures, run_module
 
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 # hand figures for stress_hand_tb.cir: inner nodes 2.3 V and 1.2 V from sources,
 # gates 2.7, 0.9 and 0.6 V from the 2k/6k/1k/2k divider on 3.3 V
@@ -33,23 +30,8 @@ PROBE_VOLTS = 2.4
 PROBE_TOLERANCE = 1e-3
 
 
-def case(name):
-    return CASES / name
-
-
 def run_cli(*args):
-    return subprocess.run(
-        [sys.executable, "-m", "iris.measure.stress", *map(str, args)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_module("iris.measure.stress", *args)
 
 
 def table(result):

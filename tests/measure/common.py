@@ -1,0 +1,29 @@
+"""Helpers shared by the tests of our measurement commands."""
+
+import re
+import subprocess
+import sys
+
+from iris.kit import ROOT
+
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def case(name):
+    return CASES / name
+
+
+def run_module(module, *args):
+    return subprocess.run(
+        [sys.executable, "-m", module, *map(str, args)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
