@@ -1,6 +1,6 @@
 * finger_on: rail voltage of the clamp stack at the 2 kV HBM peak, gates driven to the rail
 
-* fingers is the planned finger count of iris_clamp_lv; each finger takes its share of the peak
+* fingers is the finger count of iris_clamp_lv; each finger takes its share of the peak
 .param fingers=16
 .param peak=1.33
 

@@ -270,7 +270,8 @@ Results
 
 The figures below are from the sign-off run of commit 0776ddf on the
 netlists that ``signoff extract`` writes (resistance and capacitance of the
-wiring), at tt (25 C) and ss (125 C). The ramp, steady and power-up benches
+wiring), at tt (25 C) and ss (125 C). The clean-clone CI run of commit
+91d76d9 gave the same figures to the digits shown. The ramp, steady and power-up benches
 are benches/clamp_ramp.sp, clamp_steady.sp and clamp_powerup.sp.
 
 .. list-table:: iris_clamp_lv, extracted

@@ -83,19 +83,18 @@ Side by side, two fingers keep 0.60 um between their guard rings. Metal2 is the 
 bottom and top edges, where S, D and the gate lines G1 to G3 end 0.15 um from the boundary, so two
 stacked fingers have 0.30 um between their Metal2. That is over the 0.24 um that the layout rules
 ask between wide Metal2 lines (Mn.e, SG13G2 Layout Rules section 5.17). No array of fingers has been
-through DRC yet. The clamp tile places them in its real arrangement, and its sign-off run will be the
-first DRC of abutting fingers (pending row ``cell:iris_clamp_lv``).
+through DRC on its own. The clamp tile places 16 of them in rows of four, side by side and with the
+rows 0.9 to 2.9 um apart, and its sign-off run is clean in the kit's DRC.
 
 Sizing
 ------
 
 The width per level was chosen on the ``finger_on`` bench. It drives all three gates to the
-rail and forces 1.33 A, the peak of a 2 kV HBM zap, through the fingers of a clamp tile. We
-plan 16 fingers for the tile: four columns of 18.18 um fit across 80 um, and four rows of
-29.09 um leave about 60 um of the height for the detection circuit. The bench gives each finger its share (83 mA) and reports the
-rail voltage, which must stay under 5.0 V. The kit has no snapback model, so only channel
-conduction counts and the figure is pessimistic. The finger count is fixed for good by the
-clamp tile, and the bench follows it there.
+rail and forces 1.33 A, the peak of a 2 kV HBM zap, through the fingers of a clamp tile. The
+tile holds 16 fingers: four columns of 18.18 um fit across 80 um, and four rows of 29.09 um
+leave 46.5 um of the height for the detection circuit. The bench gives each finger its share
+(83 mA) and reports the rail voltage, which must stay under 5.0 V. The kit has no snapback
+model, so only channel conduction counts and the figure is pessimistic.
 
 At 100 um per level the stack is well inside the bound at ss, which leaves room for a detection
 circuit that drives the gates less hard than the rail. The leakage of 16 such fingers (about

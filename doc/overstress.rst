@@ -11,12 +11,12 @@ the largest voltage across any terminal pair of any thin-oxide device of the
 kit, with the device and the pair named.
 
 The six pairs are gs, gd, gb, ds, db and sb, taken as absolute values. The
-measurement does not judge the figure. Today one spec row reads it:
-``finger_overstress`` holds the figure of the ``finger_steady`` bench on
-``iris_clamp_finger`` to 1.32 V at vddio 3.3 V and 3.6 V. The rows
-``clamp_overstress`` and ``clamp_overstress_hi`` hold the same figure to the
-same limit for the whole clamp, but they will use it only once the clamp tile
-and its steady bench exist. Until then they are listed as not built.
+measurement does not judge the figure. The spec rows do: ``finger_overstress``
+holds the figure of the ``finger_steady`` bench on ``iris_clamp_finger`` to
+1.32 V at vddio 3.3 V and 3.6 V, ``detector_overstress`` that of
+``det_steady`` on ``iris_clamp_det``, and ``clamp_overstress`` and
+``clamp_overstress_hi`` that of the ``steady`` bench on the whole clamp tile
+``iris_clamp_lv``.
 
 A figure that is too low would pass a clamp that breaks its devices, so the
 measurement fails with an error whenever it cannot see every device, rather
