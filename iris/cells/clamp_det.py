@@ -168,6 +168,26 @@ class Terminals:
         return (round(left, 3), round(bottom, 3), round(left + pcells.TAP_WIDTH, 3), self.box(name, "drain_bus")[3])
 
 
+def node_points():
+    """A point on Metal2 of each inner net that the tile labels for its benches."""
+    terminals = Terminals()
+
+    def centre(name, part):
+        x1, y1, x2, y2 = terminals.box(name, part)
+        return (round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+
+    points = dict(NODE_POINTS)
+    points.update({
+        "b": (round(sum(B_COLUMN) / 2, 3), 35.0),
+        "n1": centre("Md1", "drain_bus"),
+        "n3": centre("Md3", "drain_bus"),
+        "v": centre("Mp1", "drain_bus"),
+        "r": centre("M2", "drain_bus"),
+        "u": centre("Mu", "drain_bus"),
+    })
+    return points
+
+
 def wells():
     """Junction diodes of the wells as (model, nets, w, l): an isolbox for each ring, a ddnwpsub for each NWell.
 

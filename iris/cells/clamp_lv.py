@@ -19,7 +19,7 @@ PINS = {
 # inner nets labelled in the top cell, so that benches can probe them under a layout fault
 FINGER_COUNT = 16
 MID_POINTS = {"mid1": (9.09, 10.8), "mid2": (9.09, 19.26)}
-DET_NETS = ("a", "e", "k")
+DET_NETS = ("a", "b", "e", "k", "n1", "n3", "r", "u", "v")
 NETS = ("c", "d", "f") + tuple(f"xdet_{net}" for net in DET_NETS) + tuple(
     f"xf{index}_{mid}" for index in range(1, FINGER_COUNT + 1) for mid in MID_POINTS)
 
@@ -229,8 +229,9 @@ def build(layout):
             for mid, (x, y) in MID_POINTS.items():
                 point = _row_rect(row, x, x, y, y, column)
                 _net_label(pen, f"xf{index}_{mid}", "Metal2", point[0], point[1])
+    points = clamp_det.node_points()
     for net in DET_NETS:
-        x, y = clamp_det.NODE_POINTS[net]
+        x, y = points[net]
         _net_label(pen, f"xdet_{net}", clamp_det.NODE_LAYER, DET_ORIGIN[0] + x, DET_ORIGIN[1] + y)
 
     # rails over everything

@@ -81,3 +81,34 @@ def test_wells_are_the_drawn_nwells(detector):
     assert len(drawn) == len(listed)
     for (area, perimeter), (listed_area, listed_perimeter) in zip(drawn, listed):
         assert area == pytest.approx(listed_area, abs=0.01) and perimeter == pytest.approx(listed_perimeter, abs=0.01)
+
+
+def test_node_points_sit_on_their_own_nets(detector):
+    layout, cell = detector
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    numbers = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0)}
+    layers = {name: l2n.make_layer(layout.layer(*numbers[name]), name) for name in names}
+    for name in names:
+        l2n.connect(layers[name])
+    for lower, upper in zip(names, names[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+    terminals = clamp_det.Terminals()
+
+    def net(x, y):
+        found = l2n.probe_net(layers["Metal2"], db.DPoint(x, y))
+        assert found is not None, (x, y)
+        return found.cluster_id
+
+    def part(device, name):
+        x1, y1, x2, y2 = terminals.box(device, name)
+        return net((x1 + x2) / 2, (y1 + y2) / 2)
+
+    points = {name: net(*point) for name, point in clamp_det.node_points().items()}
+    assert len(set(points.values())) == len(points)
+    expected = {"n1": ("Md2", "source_bus"), "a": ("Md2", "drain_bus"), "n3": ("Md4", "source_bus"),
+                "e": ("Md4", "drain_bus"), "k": ("Md6", "source_bus"), "b": ("Mp1", "gate_pad"),
+                "v": ("Mp2", "source_bus"), "r": ("Mp4", "gate_pad"), "u": ("M6", "gate_pad")}
+    for name, (device, terminal) in expected.items():
+        assert points[name] == part(device, terminal), name
