@@ -270,8 +270,8 @@ Results
 
 The figures below are from the sign-off run of commit 0776ddf on the
 netlists that ``signoff extract`` writes (resistance and capacitance of the
-wiring), at tt (25 C) and ss (125 C). The clean-clone CI run of commit
-91d76d9 gave the same figures to the digits shown. The ramp, steady and power-up benches
+wiring), at tt (25 C) and ss (125 C). The clean-clone CI runs of commits
+91d76d9 and 5b5556e gave the same figures to the digits shown. The ramp, steady and power-up benches
 are benches/clamp_ramp.sp, clamp_steady.sp and clamp_powerup.sp.
 
 .. list-table:: iris_clamp_lv, extracted
@@ -309,6 +309,11 @@ are benches/clamp_ramp.sp, clamp_steady.sp and clamp_powerup.sp.
      - 0.97 uA
      - 1.55 uA
      - 1.0 mA at most
+
+Most nodes of the clamp are held only by subthreshold currents, so the steady
+benches start ngspice's operating point at the thirds of the rail (a
+.nodeset on every inner net). Without that start one extraction of the tile
+converged only through ngspice's transient fallback, to an unsettled state.
 
 The hold time is a lower bound, because the gates are still above 0.7 V when
 the bench ends at 310 ns. The trigger figure includes the charging current

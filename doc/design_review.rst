@@ -351,9 +351,12 @@ against 0.847 V of gate drive). Nine faults were found.
        shows false 1.47 V pairs. With the kit's isolbox diodes in the netlist it returned a 2.4 A
        rail current.
      - moderate
-     - The steady benches run at the specification's corners, where the operating point
-       converges. ngspice errors void a run, so a failed operating point fails the row.
-     - spec rows clamp_overstress, detector_overstress
+     - The steady benches give Newton a start (.nodeset) at the thirds of the rail on every
+       inner net, and the tile labels those nets. A clean-clone run of commit 10e8f7b showed the
+       need: the extracted netlist came out with its pieces named in another order, and the
+       operating point at tt fell back to ngspice's transient op, with -9119 nA of rail current.
+       A failed operating point voids the run, and signoff notes a transient fallback.
+     - spec rows clamp_overstress, clamp_leak_tt, detector_overstress
 
 Noted for the designers, with no limit to judge them against: the highest leakage is at ff and
 125 C (23.5 uA at 3.3 V, above the 20 uA that the ss row allows, but ff is not a specification
