@@ -1,7 +1,10 @@
-"""Reading ngspice netlists, decks and ASCII rawfiles."""
+"""Reading ngspice netlists, decks and ASCII rawfiles, and running ngspice on the kit's models."""
 
 import math
+import os
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,6 +42,34 @@ BAD_NAME = re.compile(r"[=(){}\"',]")
 
 class SpiceError(Exception):
     """An input that cannot be read as ngspice would read it."""
+
+
+class NgspiceError(Exception):
+    """ngspice did not run a deck to its end, or said error."""
+
+
+NGSPICE_ERROR = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
+
+
+def run_ngspice(deck, kit, timeout=None):
+    """Run a deck in its own folder beside the kit's .spiceinit, leave the log as DECK.log and return it."""
+    deck = Path(deck)
+    folder = deck.parent
+    log_path = deck.with_suffix(".log")
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+
+    # The kit's .spiceinit finds its models through PDK, which may name another kit in this shell.
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise NgspiceError(f"{deck.name}: ngspice ended with code {result.returncode}, see {log_path.name}")
+    error = NGSPICE_ERROR.search(log)
+    if error:
+        raise NgspiceError(f"{deck.name}: {log[error.start():].splitlines()[0].strip()}")
+    return log
 
 
 @dataclass

@@ -7,9 +7,7 @@ figures come from iris.measure.ramp when that module is present, and from the de
 """
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -17,6 +15,7 @@ import tomllib
 from pathlib import Path
 
 from iris.kit import ROOT, KitError, kit_root
+from iris.spice import NgspiceError, run_ngspice
 
 LIMITS = ROOT / "signoff/iris.limits.toml"
 
@@ -29,7 +28,6 @@ BENCHES = {
 RAMP_END = "10e-9"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.I | re.M)
-ERROR = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
 
 
 class RunError(Exception):
@@ -77,20 +75,6 @@ def figures(text, names, source):
     return {name: found[name] for name in names}
 
 
-def run_deck(deck, environment):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        raise RunError(f"{deck.name}: ngspice ended with code {result.returncode}, see {deck.with_suffix('.log').name}")
-    error = ERROR.search(log)
-    if error:
-        line = log[error.start():].splitlines()[0].strip()
-        raise RunError(f"{deck.name}: {line}")
-    return log
-
-
 def ramp_tool(raw):
     result = subprocess.run([sys.executable, "-m", "iris.measure.ramp", "--raw", str(raw), "--ramp-end", RAMP_END],
                             cwd=ROOT, capture_output=True, text=True)
@@ -117,24 +101,20 @@ def main(argv=None):
 
     folder = args.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-
-    # The kit's .spiceinit finds its models through PDK, which may name another kit in this shell.
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, SPICE_USERINIT_DIR=str(folder))
 
     lines = header(kit, entry)
     failed = False
     for bench, names in BENCHES.items():
         start = time.monotonic()
         try:
-            log = run_deck(write_deck(bench, folder, lines), environment)
+            log = run_ngspice(write_deck(bench, folder, lines), kit)
             found = figures(log, names, bench)
             notes = [line.strip() for line in log.splitlines() if line.startswith("note:")]
             if bench == "kit_clamp_ramp":
                 for name, value in found.items():
                     print(f"{bench}.deck_{name} = {value:.6g}")
                 found, notes = ramp_tool(folder / "ramp.raw")
-        except RunError as error:
+        except (RunError, NgspiceError) as error:
             print(f"iris.measure.kit_clamp: error: {error}", file=sys.stderr)
             failed = True
             continue

@@ -8,14 +8,13 @@ figures.
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from iris.kit import ROOT, KitError, kit_root
+from iris.measure import ramp
+from iris.spice import NgspiceError, run_ngspice
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
@@ -69,16 +68,6 @@ def write_deck(deck, header, netlist, out):
     return path
 
 
-def run(deck, out, kit):
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", out / ".spiceinit")
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, SPICE_USERINIT_DIR=str(out))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=out, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (out / "ngspice.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M):
-        raise WellError(f"ngspice failed on {deck.name}, see {out / 'ngspice.log'}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iris.measure.wells", description=__doc__.splitlines()[0])
     parser.add_argument("--netlist", required=True, type=Path, help="the extracted netlist")
@@ -98,16 +87,12 @@ def main(argv=None):
         netlist = add_wells(args.netlist.read_text(), clamp_lv.NAME, clamp_lv.wells())
         (out / "with_wells.spice").write_text(netlist)
         deck = write_deck(args.deck, args.header.resolve(), out / "with_wells.spice", out)
-        run(deck, out, kit)
-    except (OSError, WellError, KitError) as error:
+        run_ngspice(deck, kit)
+    except (OSError, WellError, KitError, NgspiceError) as error:
         print(f"iris.measure.wells: error: {error}", file=sys.stderr)
         return 1
 
-    result = subprocess.run([sys.executable, "-m", "iris.measure.ramp", "--raw", str(out / args.raw),
-                             "--ramp-end", args.ramp_end], cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    return result.returncode
+    return ramp.main(["--raw", str(out / args.raw), "--ramp-end", args.ramp_end])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 import pytest
 
+from iris import spice
 from iris.measure import kit_clamp
 from iris.measure.kit_clamp import RunError
+from iris.spice import NgspiceError
 
 
 def test_header_takes_the_corner_of_the_locked_limits(tmp_path):
@@ -40,6 +42,9 @@ def test_garbled_figure_fails():
 
 
 def test_error_line_in_the_log_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "ihp-sg13g2"
+    (kit / "libs.tech/ngspice").mkdir(parents=True)
+    (kit / "libs.tech/ngspice/.spiceinit").write_text("")
     deck = tmp_path / "kit_clamp_ramp.sp"
     deck.write_text("* ramp\n.end\n")
 
@@ -48,6 +53,24 @@ def test_error_line_in_the_log_fails(tmp_path, monkeypatch):
         stdout = "error: kit_clamp_ramp stopped at the step limit\n"
         stderr = ""
 
-    monkeypatch.setattr(kit_clamp.subprocess, "run", lambda *args, **kwargs: Done())
-    with pytest.raises(RunError, match="stopped at the step limit"):
-        kit_clamp.run_deck(deck, {})
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(NgspiceError, match="stopped at the step limit"):
+        spice.run_ngspice(deck, kit)
+
+
+def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "ihp-sg13g2"
+    (kit / "libs.tech/ngspice").mkdir(parents=True)
+    (kit / "libs.tech/ngspice/.spiceinit").write_text("")
+    deck = tmp_path / "kit_clamp_steady.sp"
+    deck.write_text("* steady\n.end\n")
+
+    class Done:
+        returncode = 1
+        stdout = "leak_na = 8.2\n"
+        stderr = ""
+
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(NgspiceError, match="ended with code 1, see kit_clamp_steady.log"):
+        spice.run_ngspice(deck, kit)
+    assert (tmp_path / "kit_clamp_steady.log").read_text() == "leak_na = 8.2\n"

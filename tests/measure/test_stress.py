@@ -1,17 +1,15 @@
 """Tests of the overstress measurement and its SPICE reader."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from iris import kit
+from iris import kit, spice
 from iris.measure.stress import (
     KIT_LEAVES, PAIRS, THIN_OXIDE, StressError, flatten, main, measure, rate_devices)
-from iris.spice import SpiceError, read_circuit, read_operating_point
+from iris.spice import NgspiceError, SpiceError, read_circuit, read_operating_point
 from tests.measure.common import case, figures, run_module
 
 
@@ -50,15 +48,12 @@ def run_ngspice(deck, files, folder):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH, so the simulation cannot run")
-    kit_root = kit.kit_root()
     for name in files:
         shutil.copy(case(name), folder / name)
-    shutil.copy(kit_root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(kit_root.parent), PDK="ihp-sg13g2")
-    done = subprocess.run(
-        [ngspice, "-b", deck], cwd=folder, env=env,
-        capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
+    try:
+        spice.run_ngspice(folder / deck, kit.kit_root(), timeout=120)
+    except NgspiceError as error:
+        pytest.fail(str(error))
 
 
 # rating edge
