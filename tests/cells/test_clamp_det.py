@@ -1,27 +1,15 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from iris.cells import clamp_det
-from iris.kit import ROOT
 from iris.layers import METAL2, NBULAY, NWELL, PR_BOUNDARY, ROUTING, drawing, pin, text
+from tests.cells.common import new_layout, region, schematic_ports
 
 
 @pytest.fixture(scope="module")
 def detector():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     return layout, clamp_det.build(layout)
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-
-
-def schematic_ports():
-    source = (ROOT / "cells" / f"{clamp_det.NAME}.spice").read_text()
-    return re.search(r"^\.subckt\s+\S+\s+(.*)$", source, re.M | re.I).group(1).split()
 
 
 def test_labels_are_the_ports_on_their_pin_boxes(detector):
@@ -37,7 +25,7 @@ def test_labels_are_the_ports_on_their_pin_boxes(detector):
 
 
 def test_schematic_ports_are_the_pins():
-    assert schematic_ports() == list(clamp_det.PINS)
+    assert schematic_ports(clamp_det.NAME) == list(clamp_det.PINS)
 
 
 def test_boundary_holds_the_layout(detector):
@@ -71,7 +59,7 @@ def test_tile_metals_stay_clear(detector):
 
 def test_wells_are_the_drawn_nwells(detector):
     layout, cell = detector
-    nwell = region(layout, cell, NWELL).merged()
+    nwell = region(layout, cell, NWELL)
     drawn = sorted((round(p.bbox().width() * 1e-3, 3), round(p.bbox().height() * 1e-3, 3))
                    for p in nwell.each() if p.holes())
     listed = sorted((w, l) for model, _, w, l in clamp_det.wells() if model == "isolbox")

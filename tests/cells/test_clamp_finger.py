@@ -1,16 +1,13 @@
-import re
-
 import klayout.db as db
 
 from iris import build, pcells
 from iris.cells import clamp_finger
-from iris.kit import ROOT
 from iris.layers import METAL2, NBULAY, NWELL, PR_BOUNDARY, pin, text
+from tests.cells.common import new_layout, region, schematic_ports, touching_labels
 
 
 def finger_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     return layout, clamp_finger.build(layout)
 
 
@@ -21,15 +18,10 @@ def labels(layout, cell, layer):
     return found
 
 
-def schematic_ports():
-    source = (ROOT / "cells" / f"{clamp_finger.NAME}.spice").read_text()
-    return re.search(r"^\.subckt\s+\S+\s+(.*)$", source, re.M | re.I).group(1).split()
-
-
 def test_finger_labels_every_port_on_metal2():
     layout, cell = finger_layout()
     found = labels(layout, cell, text("Metal2"))
-    assert sorted(found) == sorted(clamp_finger.PINS) == sorted(schematic_ports())
+    assert sorted(found) == sorted(clamp_finger.PINS) == sorted(schematic_ports(clamp_finger.NAME))
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL2)))
     pins = db.Region(cell.begin_shapes_rec(layout.layer(*pin("Metal2"))))
     for name, position in found.items():
@@ -40,15 +32,8 @@ def test_finger_labels_every_port_on_metal2():
 
 def test_finger_pins_do_not_touch():
     layout, cell = finger_layout()
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL2))).merged()
-    nets = {}
-    for name, position in labels(layout, cell, text("Metal2")).items():
-        spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
-        nets[name] = metal.interacting(spot)
-    names = sorted(nets)
-    for i, first in enumerate(names):
-        for second in names[i + 1:]:
-            assert (nets[first] & nets[second]).is_empty(), (first, second)
+    metal = region(layout, cell, METAL2)
+    assert touching_labels(metal, labels(layout, cell, text("Metal2")).items()) == []
 
 
 def test_finger_boundary_holds_the_layout():

@@ -1,32 +1,20 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from iris import template
 from iris.cells import clamp_det, clamp_lv
-from iris.kit import ROOT
 from iris.layers import PR_BOUNDARY, ROUTING, TEXT, drawing
+from tests.cells.common import new_layout, region, schematic_ports, touching_labels
 
 
 @pytest.fixture(scope="module")
 def tile():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     return layout, clamp_lv.build(layout)
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
 def own_labels(layout, cell, metal):
     return [(shape.text_string, shape.text_pos) for shape in cell.shapes(layout.layer(ROUTING[metal], TEXT)).each()]
-
-
-def schematic_ports():
-    source = (ROOT / "cells" / f"{clamp_lv.NAME}.spice").read_text()
-    return re.search(r"^\.subckt\s+\S+\s+(.*)$", source, re.M | re.I).group(1).split()
 
 
 def test_tile_is_one_pad_slot(tile):
@@ -52,7 +40,7 @@ def test_top_metals_are_exactly_the_template_rails(tile):
 def test_labels_are_the_ports_and_the_probed_nets(tile):
     layout, cell = tile
     names = [name for metal in ROUTING for name, _ in own_labels(layout, cell, metal)]
-    assert set(clamp_lv.PINS) == set(schematic_ports())
+    assert set(clamp_lv.PINS) == set(schematic_ports(clamp_lv.NAME))
     assert set(names) == set(clamp_lv.PINS) | set(clamp_lv.NETS)
     assert len([name for name in names if name.endswith("_mid1")]) == clamp_lv.FINGER_COUNT
 
@@ -69,14 +57,7 @@ def test_every_label_sits_on_its_metal(tile):
 def test_mid_labels_sit_on_distinct_nets(tile):
     layout, cell = tile
     metal = region(layout, cell, drawing("Metal2"))
-    pieces = {}
-    for name, position in own_labels(layout, cell, "Metal2"):
-        spot = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
-        pieces[name] = metal.interacting(spot)
-    names = sorted(pieces)
-    for i, first in enumerate(names):
-        for second in names[i + 1:]:
-            assert (pieces[first] & pieces[second]).is_empty(), (first, second)
+    assert touching_labels(metal, own_labels(layout, cell, "Metal2")) == []
 
 
 def test_detector_pins_meet_the_trunks():
@@ -88,7 +69,6 @@ def test_detector_pins_meet_the_trunks():
 
 def test_a_detector_without_a_pin_is_refused(monkeypatch):
     monkeypatch.setattr(clamp_det, "PIN_BOXES", {k: v for k, v in clamp_det.PIN_BOXES.items() if k != "d"})
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     with pytest.raises(RuntimeError, match="no Metal2 pin for d"):
         clamp_lv.build(layout)
