@@ -147,7 +147,6 @@ def build(layout):
     # sources and drains up to the rails
     for row in range(len(ROWS)):
         for column in range(COLUMNS):
-            source = _row_rect(row, *STACK_X, *SOURCE_Y, column)
             if row in SOURCE_GAPS:
                 bus = _row_rect(row, *BUS_X, *SOURCE_Y, column)
                 gap_left, gap_right = SOURCE_GAPS[row][column]
@@ -160,6 +159,7 @@ def build(layout):
                 pcells.via_stack(pen, gap_left, low, gap_right, high, "Metal5", "TopMetal1")
                 pcells.via_stack(pen, gap_left, top_low, gap_right, top_high, "Metal5", "TopMetal1")
             else:
+                source = _row_rect(row, *STACK_X, *SOURCE_Y, column)
                 pcells.via_stack(pen, *_clip(source, iovss), "Metal2", "TopMetal1")
 
             drain = _row_rect(row, *STACK_X, *DRAIN_Y, column)
