@@ -1,11 +1,13 @@
-"""Paths into the IHP SG13G2 kit."""
+"""Paths into the IHP SG13G2 kit, and the corners of the locked limits."""
 
 import os
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/iris.limits.toml"
 
 
 class KitError(Exception):
@@ -20,6 +22,35 @@ def kit_root():
     if not kit.is_dir():
         raise KitError(f"no IHP SG13G2 kit under {pdk_root} (PDK_ROOT must name the folder that holds ihp-sg13g2)")
     return kit
+
+
+def corner(name):
+    """One [[corner]] table of the locked limits."""
+    with LIMITS.open("rb") as file:
+        corners = tomllib.load(file).get("corner", [])
+    for entry in corners:
+        if entry["name"] == name:
+            return entry
+    raise KitError(f"{LIMITS.name} has no corner {name}")
+
+
+def corner_header(kit, entry):
+    """Deck lines that set a corner as signoff's own decks do: model sections, seed, temperature, parameters."""
+    models = kit / "libs.tech/ngspice/models"
+    process = entry["process"]
+    sections = [
+        ("MOSlv", f"mos_{process}"),
+        ("MOShv", f"mos_{process}"),
+        ("RES", f"res_{entry['res']}"),
+        ("CAP", f"cap_{entry['cap']}"),
+        ("HBT", f"hbt_{entry.get('hbt', 'typ')}"),
+        ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
+    ]
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
+    lines.append(f".include {models}/sg13g2_bondpad.lib")
+    lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
+    return lines
 
 
 def io_lef():

@@ -249,7 +249,7 @@ def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
     pen = Pen(layout, cell, (frame.device_x, frame.device_y))
     pen.place(device, 0, 0)
 
-    strips, gates = _strips_and_gates(layout, device, "nmos", fingers)
+    strips, gates = strips_and_gates(layout, device, "nmos", fingers)
     w = finger_width
 
     # ptap1 around three sides, tied to the source bus
@@ -257,8 +257,8 @@ def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
     tap(pen, "ptap1", -(TAP_GAP + TAP_WIDTH), SOURCE_BUS[1], -TAP_GAP, w)
     tap(pen, "ptap1", activ_width + TAP_GAP, SOURCE_BUS[1], activ_width + TAP_GAP + TAP_WIDTH, w)
 
-    _source_and_drain_straps(pen, full, strips, w, frame.drain_bus)
-    _gate_bar(pen, gates, w)
+    source_and_drain_straps(pen, full, strips, w, frame.drain_bus)
+    gate_bar(pen, gates, w)
     full.via1(*frame.gate_pad)
     full.rect(METAL2, *frame.gate_pad)
 
@@ -276,7 +276,7 @@ def draw_iso_nmos(layout, cell, fingers, finger_width, length=0.13):
     return frame
 
 
-def _strips_and_gates(layout, device, kind, fingers):
+def strips_and_gates(layout, device, kind, fingers):
     """Source and drain strips and gate fingers of a kit MOS, from left to right.
 
     The kit's pmos draws its first strip and gate twice, so equal boxes count once.
@@ -296,7 +296,7 @@ def _unique_boxes(layout, cell, layer):
     return list(boxes.values())
 
 
-def _source_and_drain_straps(pen, full, strips, w, drain_bus):
+def source_and_drain_straps(pen, full, strips, w, drain_bus):
     """Even strips down to the source bus on Metal1, odd strips up to the drain bus on Metal2."""
     strap_top = w + DRAIN_BUS[1]
     for index, strip in enumerate(strips):
@@ -320,7 +320,7 @@ def _strap_growth(w):
     return round(math.ceil(round(short / 2 / GRID, 6)) * GRID, 3)
 
 
-def _gate_bar(pen, gates, w):
+def gate_bar(pen, gates, w):
     """Poly bar over the fingers with one contact per gate, and Metal1 along it from the gate pad."""
     first, last = gates[0].left, gates[-1].right
     for gate in gates:
@@ -461,15 +461,15 @@ def draw_iso_pmos(layout, cell, fingers, finger_width, length=0.13):
     device = _kit_pmos(layout, fingers, finger_width, length, PMOS_MIN_FINGER)
     activ_width = device.dbbox_per_layer(layout.layer(*ACTIV)).width()
     frame = iso_pmos_frame(finger_width, activ_width)
-    strips, gates = _strips_and_gates(layout, device, "pmos", fingers)
+    strips, gates = strips_and_gates(layout, device, "pmos", fingers)
     full = Pen(layout, cell)
     pen = Pen(layout, cell, (frame.device_x, frame.device_y))
     pen.place(device, 0, 0)
     w = finger_width
 
     _pmos_well_ties(full, pen, frame.source_bus, activ_width, w)
-    _source_and_drain_straps(pen, full, strips, w, frame.drain_bus)
-    _gate_bar(pen, gates, w)
+    source_and_drain_straps(pen, full, strips, w, frame.drain_bus)
+    gate_bar(pen, gates, w)
     metal2_pad(full, *frame.gate_pad)
     full.rect(NWELL, *frame.well)
     return frame
@@ -480,7 +480,7 @@ def draw_mos_cap(layout, cell, fingers, finger_width, length):
     device = _kit_pmos(layout, fingers, finger_width, length, CAP_MIN_FINGER)
     activ_width = device.dbbox_per_layer(layout.layer(*ACTIV)).width()
     frame = mos_cap_frame(fingers, finger_width, length, activ_width)
-    strips, gates = _strips_and_gates(layout, device, "pmos", fingers)
+    strips, gates = strips_and_gates(layout, device, "pmos", fingers)
     if abs(gates[-1].right + 0.1 + frame.device_x - frame.gate_bus[2]) > layout.dbu / 2:
         raise RuntimeError(f"pmos ended its last gate at {gates[-1].right:.3f} um, not under the end of the gate bus")
     full = Pen(layout, cell)
@@ -491,7 +491,7 @@ def draw_mos_cap(layout, cell, fingers, finger_width, length):
     _pmos_well_ties(full, pen, frame.well_bus, activ_width, w)
     for strip in strips:
         pen.rect(METAL1, strip.left, SOURCE_BUS[1], strip.right, 0)
-    _gate_bar(pen, gates, w)
+    gate_bar(pen, gates, w)
     metal2_pad(full, *frame.gate_bus)
     full.rect(NWELL, *frame.well)
     return frame

@@ -11,13 +11,11 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
+from iris import kit as kit_paths
 from iris.kit import ROOT, KitError, kit_root
 from iris.spice import NgspiceError, run_ngspice
-
-LIMITS = ROOT / "signoff/iris.limits.toml"
 
 BENCHES = {
     "kit_clamp_steady": ("leak_na", "ngate_v"),
@@ -35,29 +33,14 @@ class RunError(Exception):
 
 
 def corner(name):
-    with LIMITS.open("rb") as file:
-        corners = tomllib.load(file).get("corner", [])
-    for entry in corners:
-        if entry["name"] == name:
-            return entry
-    raise RunError(f"{LIMITS.name} has no corner {name}")
+    try:
+        return kit_paths.corner(name)
+    except KitError as error:
+        raise RunError(str(error)) from None
 
 
 def header(kit, entry):
-    models = kit / "libs.tech/ngspice/models"
-    process = entry["process"]
-    sections = [
-        ("MOSlv", f"mos_{process}"),
-        ("MOShv", f"mos_{process}"),
-        ("RES", f"res_{entry['res']}"),
-        ("CAP", f"cap_{entry['cap']}"),
-        ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
-    ]
-    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections]
-    lines.append(f".include {kit}/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
-    lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in entry.get("params", {}).items()]
-    return lines
+    return [*kit_paths.corner_header(kit, entry), f".include {kit}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"]
 
 
 def write_deck(bench, folder, lines):
