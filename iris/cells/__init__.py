@@ -1,8 +1,8 @@
 """The cell generators: one module a cell, each with NAME, PINS and build(layout)."""
 
-from iris.cells import clamp_det, clamp_finger, clamp_lv
+from iris.cells import clamp_det, clamp_finger, clamp_lv, tx
 
-MODULES = (clamp_finger, clamp_det, clamp_lv)
+MODULES = (clamp_finger, clamp_det, clamp_lv, tx)
 
 
 def names():

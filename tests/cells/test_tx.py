@@ -1,0 +1,117 @@
+import klayout.db as db
+import pytest
+
+from iris.cells import tx
+from iris.layers import PR_BOUNDARY, ROUTING, drawing, text
+from tests.cells.common import new_layout, region, schematic_ports
+
+
+@pytest.fixture(scope="module")
+def driver():
+    layout = new_layout()
+    return layout, tx.build(layout)
+
+
+def labels(layout, cell):
+    found = {}
+    for metal in ROUTING:
+        index = layout.find_layer(ROUTING[metal], 25)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            found.setdefault(shape.text_string, []).append((metal, shape.text_dpos))
+    return found
+
+
+def test_labels_are_the_ports(driver):
+    layout, cell = driver
+    found = labels(layout, cell)
+    assert sorted(found) == sorted(tx.PINS)
+    assert all(len(places) == 1 for places in found.values())
+
+
+def test_schematic_ports_are_the_pins():
+    assert schematic_ports(tx.NAME) == list(tx.PINS)
+
+
+def test_pads_reach_the_bottom_and_inputs_the_top(driver):
+    layout, cell = driver
+    found = labels(layout, cell)
+    for name in ("PADP", "PADN"):
+        metal, point = found[name][0]
+        piece = region(layout, cell, drawing(metal)).interacting(
+            db.Region(db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(layout.dbu)))
+        assert piece.bbox().bottom == 0, name
+    for name in ("A", "EN", "IB"):
+        metal, point = found[name][0]
+        assert metal == "Metal4" and point.y > tx.HEIGHT - 1.0, name
+
+
+def test_boundary_holds_the_layout(driver):
+    layout, cell = driver
+    boundary = cell.dbbox_per_layer(layout.layer(*PR_BOUNDARY))
+    assert (boundary.left, boundary.bottom, boundary.right, boundary.top) == (0, 0, tx.WIDTH, tx.HEIGHT)
+    assert cell.dbbox() == boundary
+
+
+def test_top_metals_stay_free_for_the_tile_rails(driver):
+    layout, cell = driver
+    for metal in ("TopMetal1", "TopMetal2"):
+        index = layout.find_layer(ROUTING[metal], 0)
+        assert index is None or region(layout, cell, drawing(metal)).is_empty(), metal
+
+
+def test_pad_labels_touch_only_their_own_cascode(driver):
+    layout, cell = driver
+    found = labels(layout, cell)
+    metal5 = region(layout, cell, drawing("Metal5"))
+    pieces = []
+    for name in ("PADP", "PADN", "VDD", "VSS", "IOVDD"):
+        metal, point = found[name][0]
+        spot = db.Region(db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(layout.dbu))
+        pieces.append(metal5.interacting(spot))
+    for index, first in enumerate(pieces):
+        for second in pieces[index + 1:]:
+            assert (first & second).is_empty()
+
+
+# the channel's own spacing check
+
+def channel_with(first, second):
+    layout = new_layout()
+    channel = tx.Channel(layout.create_cell("scratch"), ("gn", "gp"), 0.0)
+    channel.columns["Metal4"] = [first, second]
+    return channel
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_columns_just_too_close_are_refused(order):
+    columns = [("gn", 10.0, 0.0, 5.0), ("gp", 10.50, 2.0, 8.0)]
+    channel = channel_with(*(columns if order == 0 else columns[::-1]))
+    with pytest.raises(RuntimeError, match="touch"):
+        channel.check()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_columns_just_apart_pass(order):
+    columns = [("gn", 10.0, 0.0, 5.0), ("gp", 10.52, 2.0, 8.0)]
+    channel = channel_with(*(columns if order == 0 else columns[::-1]))
+    channel.check()
+
+
+def test_columns_apart_in_height_pass():
+    channel_with(("gn", 10.0, 0.0, 5.0), ("gp", 10.0, 5.51, 8.0)).check()
+    with pytest.raises(RuntimeError):
+        channel_with(("gn", 10.0, 0.0, 5.0), ("gp", 10.0, 5.49, 8.0)).check()
+
+
+def test_columns_of_one_net_may_meet():
+    channel_with(("gn", 10.0, 0.0, 5.0), ("gn", 10.0, 2.0, 8.0)).check()
+
+
+def test_run_outside_the_channel_is_checked_too():
+    layout = new_layout()
+    channel = tx.Channel(layout.create_cell("scratch"), ("gn",), 0.0)
+    channel.columns["Metal4"] = [("gn", 10.0, 0.0, 5.0)]
+    with pytest.raises(RuntimeError):
+        channel.check([("IB", 10.3, 1.0, 2.0)])
