@@ -9,15 +9,17 @@ endif
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := build/lib/iris_tt.lib build/lib/iris_ss.lib
 
-.PHONY: all gds lef extracted template views test unit taps signoff kit-clamp clean
+.PHONY: all gds lef extracted template lib views test unit taps signoff kit-clamp tx-bench clean
 
-all: gds lef template extracted
+all: gds lef template extracted lib
 
 gds: $(GDS)
 lef: $(LEF)
 extracted: $(EXTRACTED)
 template: build/template.toml
+lib: $(LIB)
 
 build/gds/%.gds: iris/*.py iris/cells/*.py iris/template.toml
 	$(PYTHON) -m iris.build --out build/gds $*
@@ -32,9 +34,14 @@ build/template.toml: iris/template.py iris/lef.py iris/layers.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/iris.toml
 	signoff extract signoff/iris.toml $*
 
-# copy rebuilt LEF and template over the committed ones
-views: lef template
+# one ngspice run at a time each, so make -j2 runs two in all
+build/lib/iris_%.lib: build/extracted/iris_tx.spice build/gds/iris_tx.gds iris/views/*.py iris/kit.py iris/spice.py signoff/iris.limits.toml
+	$(PYTHON) -m iris.views liberty --netlist build/extracted/iris_tx.spice --corner $* --jobs 1 --out $@
+
+# copy rebuilt LEF, Liberty and template over the committed ones
+views: lef template lib
 	cp $(LEF) lef/
+	cp $(LIB) lib/
 	cp build/template.toml iris/template.toml
 
 test: unit taps signoff
@@ -53,6 +60,11 @@ signoff: all
 kit-clamp:
 	$(PYTHON) -m iris.measure.kit_clamp --corner tt --out build/kit_clamp/tt
 	$(PYTHON) -m iris.measure.kit_clamp --corner ss --out build/kit_clamp/ss
+
+# the tx bench with plain ngspice on the extracted cell
+tx-bench: build/extracted/iris_tx.spice
+	$(PYTHON) -m iris.measure.tx --corner tt --out build/tx/tt --netlist $<
+	$(PYTHON) -m iris.measure.tx --corner ss --out build/tx/ss --netlist $<
 
 clean:
 	rm -rf build
