@@ -148,8 +148,9 @@ Review of the lane plan
        is what the pads do against the far-end termination, with no three_state in Liberty. The
        fixture's 50 ohm legs go to a source of their own at vdd, so the termination current is
        not counted in the cell's energy.
-     - logic on iris_tx and iris_lanes4, fault tx_outputs_swapped. Not built yet: pending rows
-       ``cell:iris_tx``, ``cell:iris_lanes4``, ``fault:tx_outputs_swapped``.
+     - logic and arcs on iris_tx at tt and ss, and the fault tx_outputs_swapped, which logic
+       catches (see the TX document). iris_lanes4 is not built yet: pending row
+       ``cell:iris_lanes4``.
    * - L2
      - The logic check of iris_macro4 would simulate the whole extracted macro with both clamp
        tiles. A stand-in with the macro's pins (286 vectors, 468 steps of 2 ns) and 32
@@ -205,9 +206,8 @@ Pad protection study
        bench reports the drain-source and gate-source voltage of every thin-oxide device on a
        pad path, a project row bounds drain-source at 2.0 V, and the RX inputs get secondary
        protection where needed.
-     - the TX cascode and its headroom on the tx bench, and the zap bench's stress row. Not
-       built yet: pending rows ``cell:iris_tx``, ``iris:spec:tx_swing``,
-       ``project:zap_pad_path_ds``.
+     - the cascode of iris_tx, whose headroom the tx bench judges through tx_swing at ss. The
+       zap bench's stress row is not built yet: pending row ``project:zap_pad_path_ds``.
    * - P3
      - A thin-oxide stack held within the kit's gate rating (1.65 V at 125 C) carries about
        535 uA/um at ss with 2.0 V across each device and adds about 0.5 fF/um, so no drive
@@ -240,15 +240,18 @@ Review of the revised TX and pad plan
      - serious
      - The cascode is sized for capacitance (40 um gives 163 fF with the switch, 3% less tail
        current at ss), and the pad study includes it.
-     - spec row pad_cap on iris_lane_tx and the tx bench's pad capacitance. Not built yet:
-       pending rows ``iris:spec:pad_cap``, ``cell:iris_tx``.
+     - the tx bench's cap_ff, the capacitance at each pad of the extracted iris_tx with the
+       driver off (40 um cascode and 80 um switch, see the TX document). spec row pad_cap on
+       iris_lane_tx is not built yet: pending row ``iris:spec:pad_cap``.
    * - C2
      - With a diode to iovdd, a 0.67 A zap lifts iovdd to 2.5 V, which turns the cascode on,
        and the switch sees 1.7 V drain-source (2.2 V with a weaker clamp).
      - serious
      - The cascode gate is fed from iovdd through about 1 us (200 kohm and 5 pF, thick-oxide or
        MIM). The same zap then leaves 0.07 V across the switch.
-     - the zap bench's stress row. Not built yet: pending row ``project:zap_pad_path_ds``.
+     - the RC is built in iris_tx (rhigh of 200 kohm, a 34 x 34 um thick-oxide gate). The zap
+       bench's stress row, which judges it, is not built yet: pending row
+       ``project:zap_pad_path_ds``.
    * - C3
      - A positive pad-to-vss zap through a diode to iovdd has no modelled return from iovss to
        vss in the kit's ring, and the pad reaches 12.2 V at 0.67 A.
