@@ -48,6 +48,10 @@ class NgspiceError(Exception):
     """ngspice did not run a deck to its end, or said error."""
 
 
+class RawfileError(Exception):
+    """A rawfile that cannot be read as ngspice wrote it."""
+
+
 NGSPICE_ERROR = re.compile(r"^\s*error\b|\berror:", re.I | re.M)
 
 
@@ -464,3 +468,68 @@ def _read_op_block(block, path):
             raise SpiceError(f"{path}: two different voltages for {node}")
         voltages[node] = value
     return voltages
+
+
+# binary and ASCII rawfiles, through spicelib
+
+TRANSIENT = "transient analysis"
+
+
+def bare_name(name):
+    """A voltage vector's node, v(x) or x alike, in lower case."""
+    match = re.fullmatch(r"v\((.+)\)", name.lower())
+    return match.group(1) if match else name.lower()
+
+
+def spellings(name):
+    """The ways ngspice may name one vector in a rawfile."""
+    name = name.lower()
+    current = re.fullmatch(r"i\((.+)\)", name)
+    if current:
+        return {name, f"{current.group(1)}#branch"}
+    if name.endswith("#branch"):
+        return {name, f"i({name[:-len('#branch')]})"}
+    return {name, bare_name(name), f"v({bare_name(name)})"}
+
+
+def transient_plot(path):
+    """The one transient plot of an ngspice rawfile."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise RawfileError(f"{path}: no such file")
+    with path.open("rb") as stream:
+        if stream.read(6) != b"Title:":
+            raise RawfileError(f"{path}: not an ngspice rawfile (no 'Title:' on the first line)")
+
+    # spicelib raises several exception types for a damaged file; each becomes one line here.
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        detail = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise RawfileError(f"{path}: cannot read the rawfile ({detail})") from None
+
+    names = [plot.get_plot_name() for plot in raw.plots]
+    chosen = [plot for plot, name in zip(raw.plots, names) if name.lower() == TRANSIENT]
+    if not chosen:
+        raise RawfileError(f"{path}: no transient analysis in the rawfile (plots: {', '.join(names) or 'none'})")
+    if len(chosen) > 1:
+        raise RawfileError(f"{path}: {len(chosen)} transient analyses in one rawfile")
+    return chosen[0]
+
+
+def trace_values(path, plot, name):
+    """A real, finite trace as floats."""
+    import numpy as np
+
+    # Trace.data is used because get_wave() takes the absolute value of any trace named time,
+    # which would hide a negative time in a damaged file.
+    values = np.asarray(plot.get_trace(name).data)
+    if np.iscomplexobj(values):
+        raise RawfileError(f"{path}: {name} holds complex values")
+    values = values.astype(float)
+    bad = np.flatnonzero(~np.isfinite(values))
+    if bad.size:
+        raise RawfileError(f"{path}: {name} is {values[bad[0]]} at point {bad[0]}")
+    return values

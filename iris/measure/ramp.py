@@ -10,17 +10,14 @@ are interpolated.
 
 import argparse
 import logging
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
-TRANSIENT = "transient analysis"
-
+from iris.measure import finite_number
+from iris.spice import RawfileError, bare_name, spellings, trace_values, transient_plot
 
 class RampError(Exception):
     """The measurement cannot be made from the given rawfile."""
@@ -49,75 +46,27 @@ class Result:
 
 # reading
 
-def _bare(name):
-    match = re.fullmatch(r"v\((.+)\)", name.lower())
-    return match.group(1) if match else name.lower()
-
-
-def _spellings(name):
-    """The ways ngspice may name one vector in a rawfile."""
-    name = name.lower()
-    current = re.fullmatch(r"i\((.+)\)", name)
-    if current:
-        return {name, f"{current.group(1)}#branch"}
-    if name.endswith("#branch"):
-        return {name, f"i({name[:-len('#branch')]})"}
-    return {name, _bare(name), f"v({_bare(name)})"}
-
-
-def _transient_plot(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RampError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(6) != b"Title:":
-            raise RampError(f"{path}: not an ngspice rawfile (no 'Title:' on the first line)")
-
-    # spicelib raises several exception types for a damaged file. Any of them
-    # becomes a RampError, to keep the report to one line.
-    try:
-        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
-    except Exception as error:
-        detail = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise RampError(f"{path}: cannot read the rawfile ({detail})") from None
-
-    names = [plot.get_plot_name() for plot in raw.plots]
-    chosen = [plot for plot, name in zip(raw.plots, names) if name.lower() == TRANSIENT]
-    if not chosen:
-        raise RampError(
-            f"{path}: no transient analysis in the rawfile (plots: {', '.join(names) or 'none'})")
-    if len(chosen) > 1:
-        raise RampError(f"{path}: {len(chosen)} transient analyses in one rawfile")
-    return chosen[0]
-
-
-def _data(path, plot, name):
-    # Trace.data is used because get_wave() takes the absolute value of any
-    # trace named time, which would hide a negative time in a damaged file.
-    values = np.asarray(plot.get_trace(name).data)
-    if np.iscomplexobj(values):
-        raise RampError(f"{path}: {name} holds complex values")
-    return values.astype(float)
-
-
-def _check_finite(path, name, values):
-    bad = np.flatnonzero(~np.isfinite(values))
-    if bad.size:
-        raise RampError(f"{path}: {name} is {values[bad[0]]} at point {bad[0]}")
-
-
 def read_waveforms(path, rail="v(iovdd)", current="i(vrail)", prefix="gs_"):
     """Time, rail voltage, current drawn from the rail and drive vectors of
     the transient plot in an ngspice rawfile, binary or ASCII."""
     path = Path(path)
-    plot = _transient_plot(path)
+    try:
+        plot = transient_plot(path)
+    except RawfileError as error:
+        raise RampError(str(error)) from None
     names = plot.get_trace_names()
     lowered = [name.lower() for name in names]
 
+    def values(name):
+        try:
+            return trace_values(path, plot, name)
+        except RawfileError as error:
+            raise RampError(str(error)) from None
+
     def find(wanted, what):
-        spellings = _spellings(wanted)
+        accepted = spellings(wanted)
         for name, low in zip(names, lowered):
-            if low in spellings:
+            if low in accepted:
                 return name
         raise RampError(f"{path}: no {what} vector {wanted} (vectors: {', '.join(names)})")
 
@@ -130,16 +79,15 @@ def read_waveforms(path, rail="v(iovdd)", current="i(vrail)", prefix="gs_"):
     taken = {time_name, rail_name, current_name}
     prefix = prefix.lower()
     drive_names = [name for name in names
-                   if name not in taken and _bare(name).startswith(prefix)]
+                   if name not in taken and bare_name(name).startswith(prefix)]
     if not drive_names:
         raise RampError(f"{path}: no drive vector named {prefix}* (vectors: {', '.join(names)})")
-    bare = [_bare(name) for name in drive_names]
+    bare = [bare_name(name) for name in drive_names]
     twice = sorted({name for name in bare if bare.count(name) > 1})
     if twice:
         raise RampError(f"{path}: drive vector {twice[0]} is written twice")
 
-    time = _data(path, plot, time_name)
-    _check_finite(path, "time", time)
+    time = values(time_name)
     steps = np.flatnonzero(np.diff(time) <= 0)
     if steps.size:
         index = steps[0] + 1
@@ -147,11 +95,7 @@ def read_waveforms(path, rail="v(iovdd)", current="i(vrail)", prefix="gs_"):
             f"{path}: time does not increase at point {index} "
             f"({time[index - 1]:.6g} s, then {time[index]:.6g} s)")
 
-    vectors = {}
-    for name in [rail_name, current_name, *drive_names]:
-        values = _data(path, plot, name)
-        _check_finite(path, name, values)
-        vectors[name] = values
+    vectors = {name: values(name) for name in [rail_name, current_name, *drive_names]}
 
     # ngspice gives the current into the source's positive node, which is
     # negative while the source delivers current to the rail.
@@ -160,7 +104,7 @@ def read_waveforms(path, rail="v(iovdd)", current="i(vrail)", prefix="gs_"):
         time=time,
         rail=vectors[rail_name],
         drawn=-vectors[current_name],
-        drives={_bare(name): vectors[name] for name in drive_names},
+        drives={bare_name(name): vectors[name] for name in drive_names},
     )
 
 
@@ -258,16 +202,6 @@ def measure(path, ramp_end, rail="v(iovdd)", current="i(vrail)", prefix="gs_",
 
 # command line
 
-def _number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m iris.measure.ramp",
@@ -277,13 +211,13 @@ def main(argv=None):
     parser.add_argument("--current", default="i(vrail)",
                         help="current of the rail's voltage source (default i(vrail))")
     parser.add_argument("--prefix", default="gs_", help="name prefix of the drive vectors (default gs_)")
-    parser.add_argument("--start", type=_number, default=2.0, metavar="VOLTS",
+    parser.add_argument("--start", type=finite_number, default=2.0, metavar="VOLTS",
                         help="rail level that opens the window (default 2.0)")
-    parser.add_argument("--ramp-end", type=_number, required=True, metavar="SECONDS",
+    parser.add_argument("--ramp-end", type=finite_number, required=True, metavar="SECONDS",
                         help="end of the ramp, which closes the window")
-    parser.add_argument("--level", type=_number, default=0.7, metavar="VOLTS",
+    parser.add_argument("--level", type=finite_number, default=0.7, metavar="VOLTS",
                         help="drive level for on_ns (default 0.7)")
-    parser.add_argument("--trigger-ma", type=_number, default=10.0, metavar="MA",
+    parser.add_argument("--trigger-ma", type=finite_number, default=10.0, metavar="MA",
                         help="current drawn that marks the trigger (default 10)")
     args = parser.parse_args(argv)
 

@@ -17,12 +17,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from iris.kit import ROOT, KitError, corner, corner_header, kit_root
-from iris.spice import NgspiceError, SpiceError, read_circuit, run_ngspice
-
-TRANSIENT = "transient analysis"
+from iris.measure import finite_number
+from iris.spice import (NgspiceError, RawfileError, SpiceError, read_circuit, run_ngspice, spellings, trace_values,
+                        transient_plot)
 
 DECK = ROOT / "benches/tx.sp"
 RAWFILE = "tx.raw"
@@ -103,78 +102,33 @@ def deck_pattern(path=DECK):
 
 # reading
 
-def _bare(name):
-    match = re.fullmatch(r"v\((.+)\)", name.lower())
-    return match.group(1) if match else name.lower()
-
-
-def _spellings(name):
-    """The ways ngspice may name one vector in a rawfile."""
-    name = name.lower()
-    current = re.fullmatch(r"i\((.+)\)", name)
-    if current:
-        return {name, f"{current.group(1)}#branch"}
-    return {name, _bare(name), f"v({_bare(name)})"}
-
-
 def wanted_vectors():
     return (["v(a)"] + [f"v({pad})" for pad, _ in PADS]
             + [f"v({node})" for _, node in SOURCES] + [f"i({source})" for source, _ in SOURCES])
 
 
-def _transient_plot(path):
-    if not path.is_file():
-        raise TxError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(6) != b"Title:":
-            raise TxError(f"{path}: not an ngspice rawfile (no 'Title:' on the first line)")
-
-    # spicelib raises several exception types for a damaged file; each becomes one line here.
-    try:
-        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
-    except Exception as error:
-        detail = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise TxError(f"{path}: cannot read the rawfile ({detail})") from None
-
-    names = [plot.get_plot_name() for plot in raw.plots]
-    chosen = [plot for plot, name in zip(raw.plots, names) if name.lower() == TRANSIENT]
-    if len(chosen) != 1:
-        raise TxError(f"{path}: {len(chosen)} transient analyses in the rawfile, not one "
-                      f"(plots: {', '.join(names) or 'none'})")
-    return chosen[0]
-
-
 def read_waveforms(path):
     """Time and every vector that the measurement needs, by their bench names."""
     path = Path(path)
-    plot = _transient_plot(path)
-    names = plot.get_trace_names()
-    if not names or names[0].lower() != "time":
-        raise TxError(f"{path}: the transient plot does not start with a time vector")
+    try:
+        plot = transient_plot(path)
+        names = plot.get_trace_names()
+        if not names or names[0].lower() != "time":
+            raise TxError(f"{path}: the transient plot does not start with a time vector")
 
-    found = {}
-    missing = []
-    for wanted in wanted_vectors():
-        spellings = _spellings(wanted)
-        match = [name for name in names if name.lower() in spellings]
-        if match:
-            found[wanted] = match[0]
-        else:
-            missing.append(wanted)
-    if missing:
-        raise TxError(f"{path}: no vector {', '.join(missing)} (vectors: {', '.join(names)})")
-
-    vectors = {}
-    for wanted, name in [("time", names[0]), *found.items()]:
-        # Trace.data is used because get_wave() takes the absolute value of a trace named time.
-        values = np.asarray(plot.get_trace(name).data)
-        if np.iscomplexobj(values):
-            raise TxError(f"{path}: {name} holds complex values")
-        values = values.astype(float)
-        bad = np.flatnonzero(~np.isfinite(values))
-        if bad.size:
-            raise TxError(f"{path}: {name} is {values[bad[0]]} at point {bad[0]}")
-        vectors[wanted] = values
+        found = {}
+        missing = []
+        for wanted in wanted_vectors():
+            match = [name for name in names if name.lower() in spellings(wanted)]
+            if match:
+                found[wanted] = match[0]
+            else:
+                missing.append(wanted)
+        if missing:
+            raise TxError(f"{path}: no vector {', '.join(missing)} (vectors: {', '.join(names)})")
+        vectors = {wanted: trace_values(path, plot, name) for wanted, name in [("time", names[0]), *found.items()]}
+    except RawfileError as error:
+        raise TxError(str(error)) from None
 
     time = vectors.pop("time")
     steps = np.flatnonzero(np.diff(time) <= 0)
@@ -435,16 +389,6 @@ def deck_capacitances(log):
 
 # command line
 
-def _number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
-    return value
-
-
 def _count(text):
     try:
         value = int(text)
@@ -495,10 +439,10 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="folder for the deck, log and rawfile of --corner")
     parser.add_argument("--netlist", type=Path, help="netlist that holds the cell")
     parser.add_argument("--cell", default="iris_tx", help="cell name (default iris_tx)")
-    parser.add_argument("--rate-gbps", type=_number, default=RATE / 1e9, metavar="GBPS",
+    parser.add_argument("--rate-gbps", type=finite_number, default=RATE / 1e9, metavar="GBPS",
                         help=f"bit rate (default {RATE / 1e9:g})")
     parser.add_argument("--bits", type=_count, default=BITS, help=f"measured bits (default {BITS})")
-    parser.add_argument("--start-ns", type=_number, default=START * 1e9, metavar="NS",
+    parser.add_argument("--start-ns", type=finite_number, default=START * 1e9, metavar="NS",
                         help=f"start of the first measured bit (default {START * 1e9:g})")
     args = parser.parse_args(argv)
 

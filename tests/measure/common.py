@@ -27,3 +27,16 @@ def figures(stdout):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def edit_value(text, point, column, value):
+    """An ASCII rawfile with one value replaced, column 0 being time."""
+    head, marker, body = text.partition("Values:\n")
+    count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE).group(1))
+    lines = body.split("\n")
+    filled = [index for index, line in enumerate(lines) if line.strip()]
+    target = filled[point * count + column]
+    fields = lines[target].split("\t")
+    fields[-1] = value
+    lines[target] = "\t".join(fields)
+    return head + marker + "\n".join(lines)

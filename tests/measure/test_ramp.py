@@ -11,7 +11,7 @@ import pytest
 from spicelib import RawRead
 
 from iris.measure.ramp import RampError, main, measure, read_waveforms
-from tests.measure.common import case, figures, run_module
+from tests.measure.common import case, edit_value, figures, run_module
 
 RAMP_END = 10e-9
 
@@ -211,17 +211,6 @@ def test_command_fails_without_figure(args, message):
     assert message in done.stderr
 
 
-def edit_value(text, point, column, value):
-    """An ASCII rawfile with one value replaced, column 0 being time."""
-    head, marker, body = text.partition("Values:\n")
-    count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE).group(1))
-    lines = body.split("\n")
-    filled = [index for index, line in enumerate(lines) if line.strip()]
-    target = filled[point * count + column]
-    fields = lines[target].split("\t")
-    fields[-1] = value
-    lines[target] = "\t".join(fields)
-    return head + marker + "\n".join(lines)
 
 
 def garbled(tmp_path, name, data):

@@ -1,7 +1,6 @@
 """Tests of the tx bench and its measurement."""
 
 import os
-import re
 import shutil
 import subprocess
 
@@ -10,7 +9,7 @@ import pytest
 from iris.kit import ROOT
 from iris.measure import tx
 from iris.measure.tx import TxError, Window, device_count, measure
-from tests.measure.common import case, figures, run_module
+from tests.measure.common import case, edit_value, figures, run_module
 
 # tx_hand_tb.cir: 8 bits from 1 ns, pads 100 and 120 ps behind the input, 200 mV swing
 HAND_WINDOW = Window(1e-9, 500e-12, 8)
@@ -210,17 +209,6 @@ def test_input_with_one_level_fails(hand):
               "the input A holds one level over the 2 bits")
 
 
-def edit_value(text, point, column, value):
-    """An ASCII rawfile with one value replaced, column 0 being time."""
-    head, marker, body = text.partition("Values:\n")
-    count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE).group(1))
-    lines = body.split("\n")
-    filled = [index for index, line in enumerate(lines) if line.strip()]
-    target = filled[point * count + column]
-    fields = lines[target].split("\t")
-    fields[-1] = value
-    lines[target] = "\t".join(fields)
-    return head + marker + "\n".join(lines)
 
 
 @pytest.mark.parametrize("make, message", [
