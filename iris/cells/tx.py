@@ -8,12 +8,11 @@ Metal2, NMOS terminals reach the channel on Metal2 and PMOS terminals on Metal4,
 runs between the blocks are Metal4.
 """
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
-from iris import pcells
-from iris.layers import ACTIV, METAL1, METAL2, NWELL, PR_BOUNDARY, VIA1, VIA2, VIA3, drawing
+from iris import pcells, rows
+from iris.layers import METAL1, METAL2, NWELL, PR_BOUNDARY, VIA1, drawing
+from iris.rows import CUT, METAL3, METAL4, PAD
 
 NAME = "iris_tx"
 
@@ -31,15 +30,7 @@ PINS = {
 WIDTH = 83.5
 HEIGHT = 54.0
 
-METAL3 = drawing("Metal3")
-METAL4 = drawing("Metal4")
 METAL5 = drawing("Metal5")
-KIT_NAMES = {"nmos": "nmos", "pmos": "pmos", "hv": "nmosHV"}
-
-CUT = 0.19
-PAD = 0.29
-TAP = 0.5
-TRACK_PITCH = 0.6
 
 # device rows: lower edge of Activ, or its upper edge for a mirrored row
 CASCODE_Y = 12.5
@@ -107,158 +98,6 @@ VSS_RAIL = (0.5, 35.2, 44.0, 35.9)
 VDD_RAIL = (3.0, 52.3, 30.0, 53.5)
 
 
-class Frame:
-    """Draws in a device's own coordinates, Activ from (0, 0) upwards. flip turns it downwards."""
-
-    def __init__(self, layout, cell, x, y, flip=False):
-        self.layout = layout
-        self.cell = cell
-        self.trans = db.DCplxTrans(1, 0, flip, x, y)
-
-    def box(self, x1, y1, x2, y2):
-        return db.DBox(x1, y1, x2, y2).transformed(self.trans)
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(self.box(x1, y1, x2, y2))
-
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DCplxTrans(x, y)))
-
-    def via1(self, x1, y1, x2, y2):
-        pcells.cut_array(self, VIA1, x1, y1, x2, y2, CUT, 0.22, 0.05)
-
-
-@dataclass
-class Mos:
-    """A placed device and its terminals in the cell's coordinates."""
-
-    name: str
-    activ: db.DBox
-    source_bus: db.DBox
-    drain_bus: db.DBox
-    gate_pad: db.DBox
-    strips: list
-
-
-def draw_mos(layout, cell, name, spec, y, flip=False, straps=True):
-    """A kit MOS with its sources down to y = -0.5, drains up to a Metal2 bus and a gate bar on top."""
-    kind, fingers, finger, length, x = spec
-    frame = Frame(layout, cell, x, y, flip)
-    device = pcells.kit_device(layout, KIT_NAMES[kind], w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u",
-                               ng=str(fingers))
-    activ = device.dbbox_per_layer(layout.layer(*ACTIV))
-    if activ.left != 0 or activ.bottom != 0:
-        raise RuntimeError(f"{name}: {KIT_NAMES[kind]} drew its Activ at {activ}")
-    frame.place(device, 0, 0)
-    strips, gates = pcells.strips_and_gates(layout, device, KIT_NAMES[kind], fingers)
-    w = activ.width()
-
-    drain_bus = (0.0, finger + 0.85, w, finger + 1.35)
-    if straps:
-        pcells.source_and_drain_straps(frame, frame, strips, finger, drain_bus)
-    pcells.gate_bar(frame, gates, finger)
-    gate_pad = pcells.GATE_PAD
-    gate_pad = (gate_pad[0], finger + gate_pad[1], gate_pad[2], finger + gate_pad[3])
-    frame.via1(*gate_pad)
-    frame.rect(METAL2, *gate_pad)
-
-    source_bus = (strips[0].left, -0.86, strips[-1].right, -0.5)
-    return Mos(name, frame.box(0, 0, w, finger), frame.box(*source_bus), frame.box(*drain_bus),
-               frame.box(*gate_pad), [frame.box(s.left, s.bottom, s.right, s.top) for s in strips])
-
-
-# ---- wiring
-
-def _rect(cell, layer, box):
-    cell.shapes(cell.layout().layer(*layer)).insert(box)
-
-
-def _square(cx, cy, half):
-    return db.DBox(cx - half, cy - half, cx + half, cy + half)
-
-
-def _via(cell, layer, cx, cy, below, above):
-    """One cut centred at (cx, cy) with 0.05 um of each metal around it."""
-    _rect(cell, layer, _square(cx, cy, CUT / 2))
-    _rect(cell, below, _square(cx, cy, PAD / 2))
-    _rect(cell, above, _square(cx, cy, PAD / 2))
-
-
-def _via2(cell, cx, cy):
-    _via(cell, VIA2, cx, cy, METAL2, METAL3)
-
-
-def _via3(cell, cx, cy):
-    _via(cell, VIA3, cx, cy, METAL3, METAL4)
-
-
-def _via23(cell, cx, cy):
-    """Via2 and Via3 on one spot, on a Metal3 landing large enough for its minimum area."""
-    _via2(cell, cx, cy)
-    _via3(cell, cx, cy)
-    _rect(cell, METAL2, _square(cx, cy, 0.2))
-    _rect(cell, METAL3, _square(cx, cy, 0.2))
-
-
-def _column(cell, layer, cx, y1, y2, width=0.3):
-    _rect(cell, layer, db.DBox(cx - width / 2, min(y1, y2) - PAD / 2, cx + width / 2, max(y1, y2) + PAD / 2))
-
-
-def _stack(cell, box, bottom, top):
-    pcells.via_stack(pcells.Pen(cell.layout(), cell), box.left, box.bottom, box.right, box.top, bottom, top)
-
-
-class Channel:
-    """Metal3 tracks, one a net, that collect terminals from both rows."""
-
-    def __init__(self, cell, nets, y):
-        self.cell = cell
-        self.y = {net: round(y + 0.15 + index * TRACK_PITCH, 3) for index, net in enumerate(nets)}
-        self.reach = {net: [] for net in nets}
-        self.columns = {"Metal2": [], "Metal4": []}
-
-    def top(self):
-        return max(self.y.values()) + 0.15
-
-    def connect(self, net, cx, cy, layer):
-        """A column from a terminal at (cx, cy) to the net's track, on Metal2 or Metal4."""
-        track = self.y[net]
-        metal = METAL2 if layer == "Metal2" else METAL4
-        _column(self.cell, metal, cx, cy, track)
-        if layer == "Metal2":
-            _via2(self.cell, cx, track)
-        else:
-            _via3(self.cell, cx, track)
-        self.reach[net].append(cx)
-        self.columns[layer].append((net, cx, min(cy, track), max(cy, track)))
-
-    def draw(self):
-        for net, points in self.reach.items():
-            if points:
-                y = self.y[net]
-                _rect(self.cell, METAL3, db.DBox(min(points) - PAD / 2, y - 0.15, max(points) + PAD / 2, y + 0.15))
-
-    def check(self, extra=()):
-        """Columns of different nets on one metal must keep apart wherever they overlap in y."""
-        for layer, columns in self.columns.items():
-            columns = columns + [column for column in extra if layer == "Metal4"]
-            for index, (net, x, low, high) in enumerate(columns):
-                for other, x2, low2, high2 in columns[index + 1:]:
-                    apart_x = abs(x - x2) >= 0.3 + 0.21
-                    apart_y = low >= high2 + PAD + 0.21 or low2 >= high + PAD + 0.21
-                    if net != other and not (apart_x or apart_y):
-                        raise RuntimeError(f"{layer} columns of {net} at x = {x} and {other} at x = {x2} touch")
-
-
-def _terminal_up(cell, channel, pad, net, layer):
-    """Join a Metal2 terminal to its track. PMOS terminals climb to Metal4 first."""
-    cx = round((pad.left + pad.right) / 2, 3)
-    cy = round((pad.bottom + pad.top) / 2, 3)
-    if layer == "Metal4":
-        _via23(cell, cx, cy)
-    channel.connect(net, cx, cy, layer)
-
-
 # ---- blocks
 
 def _taps(layout, cell):
@@ -268,66 +107,61 @@ def _taps(layout, cell):
 
 
 def _output_stage(layout, cell):
-    cascodes = {name: draw_mos(layout, cell, name, spec, CASCODE_Y, flip=True) for name, spec in CASCODES.items()}
-    switches = {name: draw_mos(layout, cell, name, spec, SWITCH_Y, flip=True) for name, spec in SWITCHES.items()}
+    cascodes = {name: rows.draw_mos(layout, cell, name, spec, CASCODE_Y, flip=True) for name, spec in CASCODES.items()}
+    switches = {name: rows.draw_mos(layout, cell, name, spec, SWITCH_Y, flip=True) for name, spec in SWITCHES.items()}
 
     # tail bus over both switches
     left = switches["M1"].source_bus.left
     right = switches["M2"].source_bus.right
     tail = db.DBox(left, switches["M1"].source_bus.bottom, right, switches["M1"].source_bus.top)
-    _rect(cell, METAL1, tail)
+    rows.rect(cell, METAL1, tail)
 
     # pads: the cascode drain bus down to the bottom edge, Metal2 to Metal5
     for name, net in (("Mc1", "PADN"), ("Mc2", "PADP")):
         bus = cascodes[name].drain_bus
         pad = db.DBox(bus.left, 0.0, bus.right, bus.top)
-        _stack(cell, pad, "Metal2", "Metal5")
-        _label(cell, net, "Metal5", pad)
+        rows.stack(cell, pad, "Metal2", "Metal5")
+        rows.label(cell, net, "Metal5", pad)
 
     # cascode sources up to the switch drains
     for cascode, switch in (("Mc1", "M1"), ("Mc2", "M2")):
         source = cascodes[cascode].source_bus
         drain = switches[switch].drain_bus
-        _rect(cell, METAL1, source)
+        rows.rect(cell, METAL1, source)
         joint = db.DBox(max(source.left, drain.left), source.bottom, min(source.right, drain.right), source.top)
         pcells.cut_array(pcells.Pen(layout, cell), VIA1, joint.left, joint.bottom, joint.right, joint.top, CUT, 0.22,
                          0.05)
-        _rect(cell, METAL2, db.DBox(joint.left, joint.bottom, joint.right, drain.bottom + 0.1))
+        rows.rect(cell, METAL2, db.DBox(joint.left, joint.bottom, joint.right, drain.bottom + 0.1))
 
     # cascode gates on one Metal3 line
     cg_y = round((cascodes["Mc1"].gate_pad.bottom + cascodes["Mc1"].gate_pad.top) / 2, 3)
     for mos in cascodes.values():
-        _via2(cell, mos.gate_pad.center().x, cg_y)
-        _rect(cell, METAL2, _square(mos.gate_pad.center().x, cg_y, 0.2))
+        rows.via2(cell, mos.gate_pad.center().x, cg_y)
+        rows.rect(cell, METAL2, rows.square(mos.gate_pad.center().x, cg_y, 0.2))
     return switches, cascodes, tail, cg_y
 
 
 def _mirror(layout, cell, tail):
     mirror = {}
     for name, spec in MIRROR.items():
-        mirror[name] = draw_mos(layout, cell, name, spec, TAIL_Y, flip=True)
+        mirror[name] = rows.draw_mos(layout, cell, name, spec, TAIL_Y, flip=True)
 
     # tail: Via1 on the switches' bus and Metal2 up to the mirror's drain bus
     pen = pcells.Pen(layout, cell)
     drain = mirror["M3"].drain_bus
-    for x in _spread(tail.left + 0.3, tail.right - 0.3, 6):
+    for x in rows.spread(tail.left + 0.3, tail.right - 0.3, 6):
         pcells.cut_array(pen, VIA1, x - 0.2, tail.bottom, x + 0.2, tail.top, CUT, 0.22, 0.05)
-        _rect(cell, METAL2, db.DBox(x - 0.2, tail.bottom, x + 0.2, drain.bottom + 0.1))
+        rows.rect(cell, METAL2, db.DBox(x - 0.2, tail.bottom, x + 0.2, drain.bottom + 0.1))
 
     # Mref is diode connected
     ref = mirror["Mref"]
-    _rect(cell, METAL2, db.DBox(ref.gate_pad.left, ref.drain_bus.bottom, ref.drain_bus.right, ref.gate_pad.top))
+    rows.rect(cell, METAL2, db.DBox(ref.gate_pad.left, ref.drain_bus.bottom, ref.drain_bus.right, ref.gate_pad.top))
     return mirror
 
 
-def _spread(low, high, count):
-    step = (high - low) / (count - 1)
-    return [round(round((low + index * step) / pcells.GRID) * pcells.GRID, 3) for index in range(count)]
-
-
 def _predriver(layout, cell):
-    nmos = {name: draw_mos(layout, cell, name, spec, NMOS_Y) for name, spec in NMOS_ROW.items()}
-    pmos = {name: draw_mos(layout, cell, name, spec, PMOS_Y, flip=True) for name, spec in PMOS_ROW.items()}
+    nmos = {name: rows.draw_mos(layout, cell, name, spec, NMOS_Y) for name, spec in NMOS_ROW.items()}
+    pmos = {name: rows.draw_mos(layout, cell, name, spec, PMOS_Y, flip=True) for name, spec in PMOS_ROW.items()}
 
     # NWell over the PMOS row with its ntap1 strip, and the switched supply's own bus
     vdd_devices = [pmos[name] for name in ("Mia_p", "Mib_p", "Mie_p", "Mh")]
@@ -337,21 +171,16 @@ def _predriver(layout, cell):
     pcells.tap(pcells.Pen(layout, cell), "ntap1", ntap.left, ntap.bottom, ntap.right, ntap.top)
     vdd_en_bus = db.DBox(en_devices[0].source_bus.left, PMOS_Y + 0.5, en_devices[-1].source_bus.right + 0.9,
                          PMOS_Y + 0.86)
-    _rect(cell, METAL1, vdd_en_bus)
+    rows.rect(cell, METAL1, vdd_en_bus)
     lowest = min(mos.activ.bottom for mos in pmos.values())
-    _rect(cell, NWELL, db.DBox(ntap.left - 0.24, lowest - 0.31, vdd_en_bus.right + 0.31, ntap.top + 0.24))
+    rows.rect(cell, NWELL, db.DBox(ntap.left - 0.24, lowest - 0.31, vdd_en_bus.right + 0.31, ntap.top + 0.24))
     return nmos, pmos, ntap, vdd_en_bus
-
-
-def _label(cell, name, metal, box):
-    pen = pcells.Pen(cell.layout(), cell)
-    pen.label(name, metal, box.left, box.bottom, box.right, box.top)
 
 
 def build(layout):
     pcells.load()
     cell = layout.create_cell(NAME)
-    _rect(cell, PR_BOUNDARY, db.DBox(0, 0, WIDTH, HEIGHT))
+    rows.rect(cell, PR_BOUNDARY, db.DBox(0, 0, WIDTH, HEIGHT))
 
     _taps(layout, cell)
     switches, cascodes, tail, cg_y = _output_stage(layout, cell)
@@ -359,21 +188,21 @@ def build(layout):
     nmos, pmos, ntap, vdd_en_bus = _predriver(layout, cell)
 
     # pre-driver channel
-    channel = Channel(cell, TRACKS, CHANNEL_Y)
+    channel = rows.Channel(cell, TRACKS, CHANNEL_Y)
     if channel.top() + 0.4 > min(mos.drain_bus.bottom for mos in pmos.values()):
         raise RuntimeError("the channel runs into the PMOS row")
     for name, mos in nmos.items():
         gate, drain = PREDRIVER[name]
-        _terminal_up(cell, channel, mos.gate_pad, gate, "Metal2")
-        _terminal_up(cell, channel, mos.drain_bus, drain, "Metal2")
+        rows.terminal_up(cell, channel, mos.gate_pad, gate, "Metal2")
+        rows.terminal_up(cell, channel, mos.drain_bus, drain, "Metal2")
     for name, mos in pmos.items():
         gate, drain = PREDRIVER[name]
-        _terminal_up(cell, channel, mos.gate_pad, gate, "Metal4")
-        _terminal_up(cell, channel, mos.drain_bus, drain, "Metal4")
+        rows.terminal_up(cell, channel, mos.gate_pad, gate, "Metal4")
+        rows.terminal_up(cell, channel, mos.drain_bus, drain, "Metal4")
 
     # switched supply: from its bus round the end of the row down to its track
     corner = db.DBox(vdd_en_bus.right - 0.6, vdd_en_bus.bottom - 0.1, vdd_en_bus.right, vdd_en_bus.top + 0.1)
-    _stack(cell, corner, "Metal1", "Metal4")
+    rows.stack(cell, corner, "Metal1", "Metal4")
     column_x = round(corner.center().x, 3)
     channel.connect("vdd_en", column_x, corner.center().y, "Metal4")
 
@@ -381,9 +210,9 @@ def build(layout):
     runs = []
     for net, x in PIN_COLUMNS.items():
         channel.connect(net, x, channel.y[net], "Metal4")
-        _column(cell, METAL4, x, channel.y[net], HEIGHT - PAD / 2)
+        rows.column(cell, METAL4, x, channel.y[net], HEIGHT - PAD / 2)
         runs.append((net, x, channel.y[net], HEIGHT))
-        _label(cell, net, "Metal4", db.DBox(x - 0.15, HEIGHT - 1.0, x + 0.15, HEIGHT))
+        rows.label(cell, net, "Metal4", db.DBox(x - 0.15, HEIGHT - 1.0, x + 0.15, HEIGHT))
 
     # Switch gates: Metal4 from the gate pads past both tracks, with the Via3 on the gate's own.
     # Only that cut tells the two outputs apart, so every metal stays the same if they are crossed.
@@ -391,9 +220,9 @@ def build(layout):
     for name, net in (("M1", "gn"), ("M2", "gp")):
         pad = switches[name].gate_pad
         x, y = round(pad.center().x, 3), round(pad.center().y, 3)
-        _via23(cell, x, y)
-        _column(cell, METAL4, x, y, top)
-        _via3(cell, x, channel.y[net])
+        rows.via23(cell, x, y)
+        rows.column(cell, METAL4, x, y, top)
+        rows.via3(cell, x, channel.y[net])
         channel.reach["gn"].append(x)
         channel.reach["gp"].append(x)
         runs.append((net, x, y, top))
@@ -401,21 +230,21 @@ def build(layout):
     # mirror gate and reference, IB pin at the top edge
     pad = mirror["M3"].gate_pad
     x, y = round(pad.center().x, 3), round(pad.center().y, 3)
-    _via23(cell, x, y)
-    _column(cell, METAL4, x, y, channel.y["IB"])
-    _via3(cell, x, channel.y["IB"])
+    rows.via23(cell, x, y)
+    rows.column(cell, METAL4, x, y, channel.y["IB"])
+    rows.via3(cell, x, channel.y["IB"])
     channel.reach["IB"].append(x)
     runs.append(("IB", x, y, channel.y["IB"]))
 
     ref = mirror["Mref"].drain_bus
     y = round(ref.bottom + PAD / 2, 3)
-    _rect(cell, METAL2, db.DBox(ref.left, ref.bottom, IB_COLUMN + PAD / 2, ref.bottom + PAD))
-    _via23(cell, IB_COLUMN, y)
-    _column(cell, METAL4, IB_COLUMN, y, HEIGHT - PAD / 2)
-    _via3(cell, IB_COLUMN, channel.y["IB"])
+    rows.rect(cell, METAL2, db.DBox(ref.left, ref.bottom, IB_COLUMN + PAD / 2, ref.bottom + PAD))
+    rows.via23(cell, IB_COLUMN, y)
+    rows.column(cell, METAL4, IB_COLUMN, y, HEIGHT - PAD / 2)
+    rows.via3(cell, IB_COLUMN, channel.y["IB"])
     channel.reach["IB"].append(IB_COLUMN)
     runs.append(("IB", IB_COLUMN, y, HEIGHT))
-    _label(cell, "IB", "Metal4", db.DBox(IB_COLUMN - 0.15, HEIGHT - 1.0, IB_COLUMN + 0.15, HEIGHT))
+    rows.label(cell, "IB", "Metal4", db.DBox(IB_COLUMN - 0.15, HEIGHT - 1.0, IB_COLUMN + 0.15, HEIGHT))
 
     channel.check(runs)
     channel.draw()
@@ -428,24 +257,24 @@ def build(layout):
 def _supplies(layout, cell, ntap, mirror):
     """VDD and VSS pins on Metal5, each over its tie strip with via stacks where Metal2 to Metal4 are free."""
     vdd = db.DBox(ntap.left, ntap.bottom, ntap.right, ntap.top)
-    for x in _spread(vdd.left + 0.6, vdd.right - 0.6, 5):
-        _stack(cell, db.DBox(x - 0.5, vdd.bottom, x + 0.5, vdd.top), "Metal1", "Metal5")
+    for x in rows.spread(vdd.left + 0.6, vdd.right - 0.6, 5):
+        rows.stack(cell, db.DBox(x - 0.5, vdd.bottom, x + 0.5, vdd.top), "Metal1", "Metal5")
     rail = db.DBox(vdd.left, vdd.bottom, vdd.right, vdd.top)
-    _rect(cell, METAL5, rail)
-    _label(cell, "VDD", "Metal5", rail)
+    rows.rect(cell, METAL5, rail)
+    rows.label(cell, "VDD", "Metal5", rail)
 
     vss = db.DBox(*VSS_RAIL)
     for x in (6.0, 10.0, 18.0, 26.0, 30.0, 36.0):
-        _stack(cell, db.DBox(x - 0.5, vss.bottom, x + 0.5, vss.top), "Metal1", "Metal5")
-    _rect(cell, METAL5, vss)
-    _label(cell, "VSS", "Metal5", vss)
+        rows.stack(cell, db.DBox(x - 0.5, vss.bottom, x + 0.5, vss.top), "Metal1", "Metal5")
+    rows.rect(cell, METAL5, vss)
+    rows.label(cell, "VSS", "Metal5", vss)
 
 
 def _cascode_gate(layout, cell, cascodes, cg_y):
     """rhigh from IOVDD to the cascode gates, and the thick-oxide capacitor from there to VSS."""
-    cap = draw_mos(layout, cell, "Cc", ("hv", 1, 34.0, 34.0, CAP_XY[0]), CAP_XY[1], straps=False)
+    cap = rows.draw_mos(layout, cell, "Cc", ("hv", 1, 34.0, 34.0, CAP_XY[0]), CAP_XY[1], straps=False)
     for strip in cap.strips:
-        _rect(cell, METAL1, db.DBox(strip.left, 1.0, strip.right, strip.bottom))
+        rows.rect(cell, METAL1, db.DBox(strip.left, 1.0, strip.right, strip.bottom))
 
     resistor = layout.create_cell(f"{NAME}_rc")
     frame = pcells.draw_rhigh(layout, resistor, *RHIGH)
@@ -455,16 +284,16 @@ def _cascode_gate(layout, cell, cascodes, cg_y):
 
     # IOVDD pin on the plus head
     iovdd = db.DBox(plus.left - 0.2, plus.bottom, plus.right + 0.2, plus.top)
-    _stack(cell, iovdd, "Metal2", "Metal5")
-    _label(cell, "IOVDD", "Metal5", iovdd)
+    rows.stack(cell, iovdd, "Metal2", "Metal5")
+    rows.label(cell, "IOVDD", "Metal5", iovdd)
 
     # cg: minus head to the capacitor's gate pad on Metal2, then Metal4 down to the cascode line
     gate = cap.gate_pad
     x = round(gate.center().x, 3)
-    _rect(cell, METAL2, db.DBox(gate.left, gate.bottom, minus.right, gate.top))
-    _rect(cell, METAL2, db.DBox(minus.left, gate.bottom, minus.right, minus.top))
-    _via23(cell, x, gate.center().y)
-    _column(cell, METAL4, x, gate.center().y, cg_y)
-    _via3(cell, x, cg_y)
+    rows.rect(cell, METAL2, db.DBox(gate.left, gate.bottom, minus.right, gate.top))
+    rows.rect(cell, METAL2, db.DBox(minus.left, gate.bottom, minus.right, minus.top))
+    rows.via23(cell, x, gate.center().y)
+    rows.column(cell, METAL4, x, gate.center().y, cg_y)
+    rows.via3(cell, x, cg_y)
     left = min(mos.gate_pad.center().x for mos in cascodes.values())
-    _rect(cell, METAL3, db.DBox(left - PAD / 2, cg_y - 0.15, x + PAD / 2, cg_y + 0.15))
+    rows.rect(cell, METAL3, db.DBox(left - PAD / 2, cg_y - 0.15, x + PAD / 2, cg_y + 0.15))
