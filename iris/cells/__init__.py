@@ -1,8 +1,8 @@
 """The cell generators: one module a cell, each with NAME, PINS and build(layout)."""
 
-from iris.cells import clamp_det, clamp_finger, clamp_lv, tx
+from iris.cells import clamp_det, clamp_finger, clamp_lv, rx, term, tx
 
-MODULES = (clamp_finger, clamp_det, clamp_lv, tx)
+MODULES = (clamp_finger, clamp_det, clamp_lv, tx, term, rx)
 
 
 def names():
