@@ -35,8 +35,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/iris.toml
 	signoff extract signoff/iris.toml $*
 
 # one ngspice run at a time each, so make -j2 runs two in all
-build/lib/iris_%.lib: build/extracted/iris_tx.spice build/gds/iris_tx.gds iris/views/*.py iris/kit.py iris/spice.py signoff/iris.limits.toml
-	$(PYTHON) -m iris.views liberty --netlist build/extracted/iris_tx.spice --corner $* --jobs 1 --out $@
+LOGIC_CELLS := iris_tx iris_rx
+build/lib/iris_%.lib: $(LOGIC_CELLS:%=build/extracted/%.spice) $(LOGIC_CELLS:%=build/gds/%.gds) iris/views/*.py iris/kit.py iris/spice.py signoff/iris.limits.toml
+	$(PYTHON) -m iris.views liberty $(LOGIC_CELLS:%=--netlist build/extracted/%.spice) --corner $* --jobs 1 --out $@
 
 # copy rebuilt LEF, Liberty and template over the committed ones
 views: lef template lib

@@ -5,7 +5,8 @@ its supplies, over a grid of input slews and output loads. A delay runs from the
 to the middle of the output's own swing (its two settled levels in that run), and a slew is timed
 by the library's slew thresholds of that same swing. A run whose outputs have not settled at the
 end of its window is run again with a longer one, and every table entry is the slowest side state
-that the arc's `when` allows.
+that the arc's `when` allows. The two pins of a complementary pair ramp together in opposite
+directions, and each pin has its own arcs and capacitance.
 """
 
 import ast
@@ -82,8 +83,28 @@ class Cell:
         taken = set(self.outputs) | set(self.supplies) | set(self.bias) | set(self.complements.values())
         return tuple(port for port in self.ports if port not in taken)
 
+    @property
+    def input_pins(self):
+        """Every input pin of the Liberty cell, complements included, in port order."""
+        pins = set(self.inputs) | set(self.complements.values())
+        return tuple(port for port in self.ports if port in pins)
+
+    def partner(self, pin):
+        """The pin that moves opposite to `pin`, or None."""
+        for first, second in self.complements.items():
+            if pin == first:
+                return second
+            if pin == second:
+                return first
+        return None
+
+    def others(self, pin):
+        """The inputs that stay at a side state while `pin` and its partner move."""
+        return [other for other in self.inputs if other not in (pin, self.partner(pin))]
+
 
 TX_LEVELS = ("vdd - 0.15", "vdd - 0.05")
+RX_LEVELS = ("vdd - 0.2", "vdd")
 
 CELLS = (
     Cell(
@@ -97,6 +118,18 @@ CELLS = (
         fixture=("vfar far 0 {vdd}", "rfarp far PADP 50", "rfarn far PADN 50", "iib VDD IB 100u"),
         levels={"PADP": TX_LEVELS, "PADN": TX_LEVELS},
         released="!EN",
+    ),
+    Cell(
+        name="iris_rx",
+        ports=("PADP", "PADN", "IB", "Y", "VDD", "VSS"),
+        outputs={"Y": "PADP"},
+        arcs=(Arc("PADP", "Y"), Arc("PADN", "Y")),
+        supplies={"VDD": "vdd", "VSS": "0"},
+        pg_pins={"VDD": "primary_power", "VSS": "primary_ground"},
+        bias=("IB",),
+        fixture=("iib VDD IB 100u",),
+        drive={"PADP": RX_LEVELS, "PADN": RX_LEVELS},
+        complements={"PADP": "PADN"},
     ),
 )
 
@@ -174,16 +207,17 @@ def states(pins):
 def with_complements(cell, state):
     full = dict(state)
     for pin, other in cell.complements.items():
-        if pin in full:
+        if pin in full and other not in full:
             full[other] = 1 - full[pin]
+        elif other in full and pin not in full:
+            full[pin] = 1 - full[other]
     return full
 
 
 def side_states(cell, arc):
     """Each state of the other inputs that lets the arc switch and that its `when` allows, with its sense."""
-    others = [pin for pin in cell.inputs if pin != arc.pin]
     found = []
-    for state in states(others):
+    for state in states(cell.others(arc.pin)):
         if arc.when and not logic(arc.when, state):
             continue
         low = logic(cell.outputs[arc.output], with_complements(cell, {**state, arc.pin: 0}))
@@ -341,7 +375,7 @@ class Deck:
 
     def sources(self):
         replaced = [port for port in self.cell.ports if port in self.replaced]
-        return replaced + list(self.cell.inputs) + list(self.cell.complements.values())
+        return replaced + list(self.cell.input_pins)
 
     def text(self, analysis):
         cell = self.cell
@@ -357,7 +391,7 @@ class Deck:
             lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
         lines.append(OPTIONS.format(abstol=self.corner.vdd * 1e-9))
 
-        saved = [f"v({pin.lower()})" for pin in (*cell.inputs, *cell.complements.values(), *cell.outputs)]
+        saved = [f"v({pin.lower()})" for pin in (*cell.input_pins, *cell.outputs)]
         saved += [f"i(v{port.lower()})" for port in cell.supplies]
         saved += [f"i(v{source.lower()})" for source in self.sources()]
         saved = list(dict.fromkeys(saved))
@@ -406,7 +440,7 @@ def drive_levels(cell, pin, corner):
 def stimulus(cell, corner, state, pin=None, rising=True, slew=0.1):
     """Sources for a state of the inputs, with `pin` ramping from its other value if given."""
     full = with_complements(cell, state if pin is None else {**state, pin: int(rising)})
-    moving = {pin, cell.complements.get(pin)} - {None}
+    moving = {pin, cell.partner(pin)} - {None}
     length = slew / (SLEW_UPPER - SLEW_LOWER) * NANO
     sources = {}
     for name, value in full.items():
@@ -469,7 +503,8 @@ def run_arc(cell, netlist, corner, kit, work, arc, state, rising, slews, loads):
     supplies = deck.supply_volts()
     levels = tuple(evaluate(level, corner.values) for level in cell.levels.get(arc.output, ("vdd / 2", "vdd / 2")))
     verb = "rises" if rising else "falls"
-    name = f"{cell.name} {arc.output} after {arc.pin} {verb} ({describe(state)}) at {corner.name}"
+    side = f" ({describe(state)})" if state else ""
+    name = f"{cell.name} {arc.output} after {arc.pin} {verb}{side} at {corner.name}"
 
     for attempt, window in enumerate(WINDOWS_NS):
         for index, (slew, load) in enumerate(itertools.product(slews, loads)):
@@ -511,7 +546,7 @@ def input_capacitance(cell, netlist, corner, kit, work, pin, slew, load):
     """Charge over swing of an input in every state of the others, and its energy where no output switches."""
     deck = Deck(cell, netlist, corner, f"cap_{pin}")
     cases = []
-    for state in states([other for other in cell.inputs if other != pin]):
+    for state in states(cell.others(pin)):
         for rising in (True, False):
             sources, length = stimulus(cell, corner, state, pin, rising, slew)
             deck.runs.append(Run(sources, load, LEAD_NS + length / NANO + WINDOWS_NS[0]))
@@ -566,7 +601,7 @@ def leakage(cell, netlist, corner, kit, work):
     found = {}
     for data, state in zip(results, every):
         power = -sum(volts * data[f"i(v{node})"][0] for node, volts in supplies.items())
-        found[condition(state)] = power / NANO
+        found[condition(with_complements(cell, state))] = power / NANO
     return found
 
 
@@ -588,7 +623,7 @@ def characterise(cell, netlist, corner, kit, work, slews=SLEWS, loads=LOADS, arc
         arc_runs = [pool.submit(run_arc, cell, netlist, corner, kit, work, arc, state, rising, slews, loads)
                     for arc, state, rising in sweeps]
         inputs = {pin: pool.submit(input_capacitance, cell, netlist, corner, kit, work, pin, middle_slew, middle_load)
-                  for pin in cell.inputs}
+                  for pin in cell.input_pins}
         leak = pool.submit(leakage, cell, netlist, corner, kit, work)
         measured = [future.result() for future in arc_runs]
 
@@ -756,19 +791,19 @@ def cell_lines(result, delay, energy):
                       f"      pg_type : {cell.pg_pins[port]};", "    }"]
 
     for port in cell.ports:
-        if port not in cell.inputs and port not in cell.outputs:
+        if port not in cell.input_pins and port not in cell.outputs:
             continue
         lines += [f"    pin ({port}) {{",
-                  f"      direction : {'input' if port in cell.inputs else 'output'};",
+                  f"      direction : {'input' if port in cell.input_pins else 'output'};",
                   f"      related_power_pin : {power_pin};",
                   f"      related_ground_pin : {ground_pin};"]
         if port in result.capacitance:
             total, rise, fall = result.capacitance[port]
             lines.append(f"      capacitance : {number(total, 5)};")
-            if port in cell.inputs:
+            if port in cell.input_pins:
                 lines.append(f"      rise_capacitance : {number(rise, 5)};")
                 lines.append(f"      fall_capacitance : {number(fall, 5)};")
-        if port in cell.inputs:
+        if port in cell.input_pins:
             lines.append(f"      max_transition : {max(result.slews):g};")
             for when, power in result.pin_power.get(port, {}).items():
                 lines += ["      internal_power () {", f'        when : "{when}";']
