@@ -533,3 +533,43 @@ def trace_values(path, plot, name):
     if bad.size:
         raise RawfileError(f"{path}: {name} is {values[bad[0]]} at point {bad[0]}")
     return values
+
+
+def read_vectors(path, wanted):
+    """Time and the wanted vectors of the transient plot, by the names asked for."""
+    import numpy as np
+
+    path = Path(path)
+    plot = transient_plot(path)
+    names = plot.get_trace_names()
+    if not names or names[0].lower() != "time":
+        raise RawfileError(f"{path}: the transient plot does not start with a time vector")
+
+    found = {}
+    missing = []
+    for name in wanted:
+        match = [trace for trace in names if trace.lower() in spellings(name)]
+        if match:
+            found[name] = match[0]
+        else:
+            missing.append(name)
+    if missing:
+        raise RawfileError(f"{path}: no vector {', '.join(missing)} (vectors: {', '.join(names)})")
+    vectors = {name: trace_values(path, plot, trace) for name, trace in [("time", names[0]), *found.items()]}
+
+    time = vectors.pop("time")
+    steps = np.flatnonzero(np.diff(time) <= 0)
+    if steps.size:
+        index = steps[0] + 1
+        raise RawfileError(f"{path}: time does not increase at point {index} "
+                           f"({time[index - 1]:.6g} s, then {time[index]:.6g} s)")
+    return time, vectors
+
+
+def bench_deck(source, folder, lines, netlist):
+    """A bench under header lines and an include of the netlist, in folder under the bench's name."""
+    source = Path(source)
+    title, _, body = source.read_text().partition("\n")
+    deck = Path(folder) / source.name
+    deck.write_text("\n".join([title, "", *lines, f".include {Path(netlist).resolve()}", "", body.lstrip("\n")]))
+    return deck

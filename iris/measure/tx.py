@@ -19,9 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from iris.kit import ROOT, KitError, corner, corner_header, kit_root
-from iris.measure import finite_number
-from iris.spice import (NgspiceError, RawfileError, SpiceError, read_circuit, run_ngspice, spellings, trace_values,
-                        transient_plot)
+from iris.measure import finite_number, positive_count
+from iris.spice import NgspiceError, RawfileError, SpiceError, bench_deck, read_circuit, read_vectors, run_ngspice
 
 DECK = ROOT / "benches/tx.sp"
 RAWFILE = "tx.raw"
@@ -109,34 +108,10 @@ def wanted_vectors():
 
 def read_waveforms(path):
     """Time and every vector that the measurement needs, by their bench names."""
-    path = Path(path)
     try:
-        plot = transient_plot(path)
-        names = plot.get_trace_names()
-        if not names or names[0].lower() != "time":
-            raise TxError(f"{path}: the transient plot does not start with a time vector")
-
-        found = {}
-        missing = []
-        for wanted in wanted_vectors():
-            match = [name for name in names if name.lower() in spellings(wanted)]
-            if match:
-                found[wanted] = match[0]
-            else:
-                missing.append(wanted)
-        if missing:
-            raise TxError(f"{path}: no vector {', '.join(missing)} (vectors: {', '.join(names)})")
-        vectors = {wanted: trace_values(path, plot, name) for wanted, name in [("time", names[0]), *found.items()]}
+        return read_vectors(path, wanted_vectors())
     except RawfileError as error:
         raise TxError(str(error)) from None
-
-    time = vectors.pop("time")
-    steps = np.flatnonzero(np.diff(time) <= 0)
-    if steps.size:
-        index = steps[0] + 1
-        raise TxError(f"{path}: time does not increase at point {index} "
-                      f"({time[index - 1]:.6g} s, then {time[index]:.6g} s)")
-    return time, vectors
 
 
 # waveform steps
@@ -208,42 +183,45 @@ class Result:
     edges: int
 
 
-def input_bits(time, values, window):
-    """Bits of the input at their centres, with the lead-in's last bit first, and its edges."""
-    name = "the input A"
+def input_bits(time, values, window, level=None, name="the input A", crossing=None, error=TxError):
+    """Bits of an input at their centres, with the lead-in's last bit first, and its edges.
+
+    level is the input's decision level, by default the middle of its range, and crossing says
+    how a crossing of it is named in a message.
+    """
     period = window.period
     if window.start - period / 2 < time[0] or window.end > time[-1]:
-        raise TxError(f"the bits from {window.start * 1e9:g} ns to {window.end * 1e9:g} ns, with "
-                      f"half a bit before, are not all in the waveform "
-                      f"({time[0] * 1e9:g} ns to {time[-1] * 1e9:g} ns)")
-    level = (values.max() + values.min()) / 2
+        raise error(f"the bits from {window.start * 1e9:g} ns to {window.end * 1e9:g} ns, with "
+                    f"half a bit before, are not all in the waveform "
+                    f"({time[0] * 1e9:g} ns to {time[-1] * 1e9:g} ns)")
+    if level is None:
+        level = (values.max() + values.min()) / 2
+    crossing = crossing or f"crosses {level:.4g} V"
     bits = np.interp(window.centres(first=-1), time, values) > level
     if bits[1:].all() or not bits[1:].any():
-        raise TxError(f"{name} holds one level over the {window.bits} bits")
+        raise error(f"{name} holds one level over the {window.bits} bits")
 
     # Every crossing must sit on a bit boundary, once, where the bits change; this catches a
     # rawfile of another rate or start as well as a glitch.
     first, last = window.start - period / 2, window.end - period / 2
-    edges = []
-    for rising in (True, False):
-        for moment in crossings(time, values, level, rising):
-            if first <= moment < last:
-                edges.append(Edge(float(moment), rising))
-    edges.sort(key=lambda edge: edge.time)
+    edges = sorted((Edge(float(moment), rising)
+                    for rising in (True, False)
+                    for moment in crossings(time, values, level, rising)
+                    if first <= moment < last), key=lambda edge: edge.time)
     boundaries = []
     for edge in edges:
         index = round((edge.time - window.start) / period)
         if abs(edge.time - window.start - index * period) > period / 4:
-            raise TxError(f"{name} crosses {level:.4g} V at {edge.time * 1e9:.4f} ns, off the bit "
-                          f"grid of {1e-9 / period:g} Gb/s from {window.start * 1e9:g} ns")
+            raise error(f"{name} {crossing} at {edge.time * 1e9:.4f} ns, off the bit "
+                        f"grid of {1e-9 / period:g} Gb/s from {window.start * 1e9:g} ns")
         boundaries.append(index)
     changes = {index for index in range(window.bits) if bits[index] != bits[index + 1]}
     for index in sorted(changes | set(boundaries)):
         if boundaries.count(index) != (index in changes):
             bits_do = "change" if index in changes else "do not change"
-            raise TxError(f"{name} crosses {level:.4g} V {boundaries.count(index)} times at the "
-                          f"bit boundary at {(window.start + index * period) * 1e9:.4f} ns, where "
-                          f"its bits {bits_do}")
+            raise error(f"{name} {crossing} {boundaries.count(index)} times at the "
+                        f"bit boundary at {(window.start + index * period) * 1e9:.4f} ns, where "
+                        f"its bits {bits_do}")
     return bits[1:], edges
 
 
@@ -352,22 +330,13 @@ def device_count(netlist, cell):
 
 # plain runs
 
-def write_deck(folder, lines, netlist):
-    """The bench under header lines and an include of the netlist, as folder/tx.sp."""
-    title, _, body = DECK.read_text().partition("\n")
-    deck = Path(folder) / "tx.sp"
-    deck.write_text("\n".join([title, "", *lines, f".include {Path(netlist).resolve()}", "",
-                               body.lstrip("\n")]))
-    return deck
-
-
 def run_bench(corner_name, folder, netlist):
     """Run the bench at one corner of the locked limits and return its log."""
     kit = kit_root()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / RAWFILE).unlink(missing_ok=True)
-    return run_ngspice(write_deck(folder, corner_header(kit, corner(corner_name)), netlist), kit)
+    return run_ngspice(bench_deck(DECK, folder, corner_header(kit, corner(corner_name)), netlist), kit)
 
 
 def deck_capacitances(log):
@@ -388,16 +357,6 @@ def deck_capacitances(log):
 
 
 # command line
-
-def _count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a count above zero")
-    return value
-
 
 def report(result, devices, parasitics):
     print(f"swing_mv = {result.swing_mv:.6f}")
@@ -441,7 +400,7 @@ def main(argv=None):
     parser.add_argument("--cell", default="iris_tx", help="cell name (default iris_tx)")
     parser.add_argument("--rate-gbps", type=finite_number, default=RATE / 1e9, metavar="GBPS",
                         help=f"bit rate (default {RATE / 1e9:g})")
-    parser.add_argument("--bits", type=_count, default=BITS, help=f"measured bits (default {BITS})")
+    parser.add_argument("--bits", type=positive_count, default=BITS, help=f"measured bits (default {BITS})")
     parser.add_argument("--start-ns", type=finite_number, default=START * 1e9, metavar="NS",
                         help=f"start of the first measured bit (default {START * 1e9:g})")
     args = parser.parse_args(argv)

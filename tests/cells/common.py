@@ -5,6 +5,7 @@ import re
 import klayout.db as db
 
 from iris.kit import ROOT
+from iris.layers import ROUTING, TEXT
 
 
 def new_layout():
@@ -31,3 +32,14 @@ def touching_labels(metal, labels):
     names = sorted(pieces)
     return [(first, second) for i, first in enumerate(names) for second in names[i + 1:]
             if not (pieces[first] & pieces[second]).is_empty()]
+
+
+def pin_labels(layout, cell):
+    """Every text on a routing layer, by name: a list of (metal, point)."""
+    found = {}
+    for metal, number in ROUTING.items():
+        index = layout.find_layer(number, TEXT)
+        if index is not None:
+            for shape in cell.shapes(index).each():
+                found.setdefault(shape.text_string, []).append((metal, shape.text_dpos))
+    return found

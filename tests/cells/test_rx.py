@@ -3,7 +3,7 @@ import pytest
 
 from iris.cells import rx
 from iris.layers import PR_BOUNDARY, ROUTING, drawing
-from tests.cells.common import new_layout, region, schematic_ports
+from tests.cells.common import new_layout, pin_labels, region, schematic_ports
 
 
 @pytest.fixture(scope="module")
@@ -12,18 +12,9 @@ def receiver():
     return layout, rx.build(layout)
 
 
-def labels(layout, cell):
-    found = {}
-    for metal, number in ROUTING.items():
-        index = layout.find_layer(number, 25)
-        if index is not None:
-            for shape in cell.shapes(index).each():
-                found.setdefault(shape.text_string, []).append((metal, shape.text_dpos))
-    return found
-
 
 def test_labels_are_the_ports(receiver):
-    found = labels(*receiver)
+    found = pin_labels(*receiver)
     assert sorted(found) == sorted(rx.PINS)
     assert all(len(places) == 1 for places in found.values())
 
@@ -35,7 +26,7 @@ def test_schematic_ports_are_the_pins():
 @pytest.mark.parametrize("net, edge", [("PADP", "bottom"), ("PADN", "bottom"), ("IB", "top"), ("Y", "top")])
 def test_signal_pins_reach_their_edge(receiver, net, edge):
     layout, cell = receiver
-    metal, point = labels(layout, cell)[net][0]
+    metal, point = pin_labels(layout, cell)[net][0]
     spot = db.Region(db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(layout.dbu))
     piece = region(layout, cell, drawing(metal)).interacting(spot).bbox()
     if edge == "bottom":

@@ -6,9 +6,9 @@ import pytest
 from iris import kit
 from iris.cells import term
 from iris.kit import ROOT
-from iris.layers import PR_BOUNDARY, ROUTING, drawing
+from iris.layers import PR_BOUNDARY, drawing
 from iris.spice import run_ngspice
-from tests.cells.common import new_layout, region, schematic_ports
+from tests.cells.common import new_layout, pin_labels, region, schematic_ports
 
 # rsil in the SG13G2 Process Specification (section 2.7): sheet resistance 7.0 ohm typical and
 # TC1 3100 ppm/K, TC2 0.3 ppm/K2; the kit's worst-case sheet is 7.98 ohm. The kit's model adds
@@ -25,18 +25,9 @@ def termination():
     return layout, term.build(layout)
 
 
-def labels(layout, cell):
-    found = {}
-    for metal, number in ROUTING.items():
-        index = layout.find_layer(number, 25)
-        if index is not None:
-            for shape in cell.shapes(index).each():
-                found[shape.text_string] = (metal, shape.text_dpos)
-    return found
-
 
 def test_labels_are_the_ports(termination):
-    assert sorted(labels(*termination)) == sorted(term.PINS)
+    assert sorted(pin_labels(*termination)) == sorted(term.PINS)
 
 
 def test_schematic_ports_are_the_pins():
@@ -52,9 +43,9 @@ def test_schematic_legs_are_the_drawn_legs():
 
 def test_pads_reach_the_bottom_edge(termination):
     layout, cell = termination
-    found = labels(layout, cell)
+    found = pin_labels(layout, cell)
     for net in term.LEGS:
-        metal, point = found[net]
+        metal, point = found[net][0]
         spot = db.Region(db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(layout.dbu))
         assert region(layout, cell, drawing(metal)).interacting(spot).bbox().bottom == 0, net
 

@@ -2,8 +2,8 @@ import klayout.db as db
 import pytest
 
 from iris.cells import tx
-from iris.layers import PR_BOUNDARY, ROUTING, drawing, text
-from tests.cells.common import new_layout, region, schematic_ports
+from iris.layers import PR_BOUNDARY, ROUTING, drawing
+from tests.cells.common import new_layout, pin_labels, region, schematic_ports
 
 
 @pytest.fixture(scope="module")
@@ -12,20 +12,10 @@ def driver():
     return layout, tx.build(layout)
 
 
-def labels(layout, cell):
-    found = {}
-    for metal in ROUTING:
-        index = layout.find_layer(ROUTING[metal], 25)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            found.setdefault(shape.text_string, []).append((metal, shape.text_dpos))
-    return found
-
 
 def test_labels_are_the_ports(driver):
     layout, cell = driver
-    found = labels(layout, cell)
+    found = pin_labels(layout, cell)
     assert sorted(found) == sorted(tx.PINS)
     assert all(len(places) == 1 for places in found.values())
 
@@ -36,7 +26,7 @@ def test_schematic_ports_are_the_pins():
 
 def test_pads_reach_the_bottom_and_inputs_the_top(driver):
     layout, cell = driver
-    found = labels(layout, cell)
+    found = pin_labels(layout, cell)
     for name in ("PADP", "PADN"):
         metal, point = found[name][0]
         piece = region(layout, cell, drawing(metal)).interacting(
@@ -63,7 +53,7 @@ def test_top_metals_stay_free_for_the_tile_rails(driver):
 
 def test_pad_labels_touch_only_their_own_cascode(driver):
     layout, cell = driver
-    found = labels(layout, cell)
+    found = pin_labels(layout, cell)
     metal5 = region(layout, cell, drawing("Metal5"))
     pieces = []
     for name in ("PADP", "PADN", "VDD", "VSS", "IOVDD"):

@@ -1,8 +1,12 @@
 """Helpers shared by the tests of our measurement commands."""
 
+import os
 import re
+import shutil
 import subprocess
 import sys
+
+import pytest
 
 from iris.kit import ROOT
 
@@ -40,3 +44,17 @@ def edit_value(text, point, column, value):
     fields[-1] = value
     lines[target] = "\t".join(fields)
     return head + marker + "\n".join(lines)
+
+
+def ngspice_in(folder, deck_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
+
+    # The decks need no kit, so an empty .spiceinit keeps a user's own out.
+    (folder / ".spiceinit").write_text("")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr

@@ -1,15 +1,14 @@
 """Tests of the tx bench and its measurement."""
 
-import os
 import shutil
-import subprocess
 
 import pytest
 
 from iris.kit import ROOT
+from iris.spice import bench_deck
 from iris.measure import tx
 from iris.measure.tx import TxError, Window, device_count, measure
-from tests.measure.common import case, edit_value, figures, run_module
+from tests.measure.common import case, edit_value, figures, ngspice_in, run_module
 
 # tx_hand_tb.cir: 8 bits from 1 ns, pads 100 and 120 ps behind the input, 200 mV swing
 HAND_WINDOW = Window(1e-9, 500e-12, 8)
@@ -28,20 +27,6 @@ STANDIN_CAPS = [150.0, 160.0]
 
 def run_cli(*args):
     return run_module("iris.measure.tx", *args)
-
-
-def ngspice_in(folder, deck_path):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
-
-    # The decks need no kit, so an empty .spiceinit keeps a user's own out.
-    (folder / ".spiceinit").write_text("")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout + done.stderr
 
 
 @pytest.fixture(scope="module")
@@ -284,7 +269,7 @@ def test_pattern_repeats_around_the_measured_bits():
 # the bench on ngspice
 
 def test_bench_on_an_ideal_cell(tmp_path):
-    deck = tx.write_deck(tmp_path, [".param vdd=1.2", ".param vddio=3.3", ".temp 25"],
+    deck = bench_deck(tx.DECK, tmp_path, [".param vdd=1.2", ".param vddio=3.3", ".temp 25"],
                          case("tx_standin.spice"))
     log = ngspice_in(tmp_path, deck)
     result = measure(tmp_path / tx.RAWFILE)
