@@ -11,9 +11,9 @@ module iris_rx (PADP, PADN, IB, Y, VDD, VSS);
 
   assign Y = PADP;
 
-  // (rise, fall) from lib/iris_tt.lib, the table entry at slew 0.1 ns and load 0.6 pF
+  // (rise, fall) from lib/iris_tt.lib, the table entry at slew 0.1 ns and load 0.02 pF
   specify
-    (PADP => Y) = (0.7522, 0.8385);
-    (PADN => Y) = (0.7522, 0.8385);
+    (PADP => Y) = (0.2820, 0.3553);
+    (PADN => Y) = (0.2820, 0.3553);
   endspecify
 endmodule

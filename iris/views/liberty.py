@@ -21,7 +21,10 @@ from iris.kit import corner_header
 from iris.spice import read_circuit, run_ngspice
 
 SLEWS = (0.02, 0.1, 0.3)
+
+# loads in pF: a pad with its line, and a CMOS output into core logic
 LOADS = (0.1, 0.6, 1.2)
+CORE_LOADS = (0.005, 0.02, 0.08)
 
 INPUT_THRESHOLD = 0.5
 OUTPUT_THRESHOLD = 0.5
@@ -77,6 +80,7 @@ class Cell:
     complements: dict = field(default_factory=dict)
     # the state in which the outputs are released, for their capacitance
     released: str = ""
+    loads: tuple = LOADS
 
     @property
     def inputs(self):
@@ -130,6 +134,7 @@ CELLS = (
         fixture=("iib VDD IB 100u",),
         drive={"PADP": RX_LEVELS, "PADN": RX_LEVELS},
         complements={"PADP": "PADN"},
+        loads=CORE_LOADS,
     ),
 )
 
@@ -605,9 +610,10 @@ def leakage(cell, netlist, corner, kit, work):
     return found
 
 
-def characterise(cell, netlist, corner, kit, work, slews=SLEWS, loads=LOADS, arcs=None, jobs=2):
+def characterise(cell, netlist, corner, kit, work, slews=SLEWS, loads=None, arcs=None, jobs=2):
     """Every table, capacitance, energy and leakage state of a cell at one corner."""
     arcs = cell.arcs if arcs is None else arcs
+    loads = cell.loads if loads is None else loads
     result = Characterised(cell, corner, tuple(slews), tuple(loads))
     middle_slew = slews[len(slews) // 2]
     middle_load = loads[len(loads) // 2]
@@ -723,9 +729,12 @@ def table_lines(kind, template, slews, loads, values, digits, indent):
 def liberty_text(results, command, name):
     """A whole library of characterised cells of one corner."""
     first = results[0]
-    corner, slews, loads = first.corner, first.slews, first.loads
-    delay = f"delay_{len(slews)}x{len(loads)}"
-    energy = f"energy_{len(slews)}x{len(loads)}"
+    corner = first.corner
+    grids = list(dict.fromkeys((result.slews, result.loads) for result in results))
+    names = {}
+    for slews, loads in grids:
+        suffix = f"{len(slews)}x{len(loads)}_{round(max(loads) * 1000)}ff"
+        names[slews, loads] = (f"delay_{suffix}", f"energy_{suffix}")
     supplies = {}
     for result in results:
         for port, value in result.cell.supplies.items():
@@ -756,21 +765,22 @@ def liberty_text(results, command, name):
         for edge in ("rise", "fall"):
             lines.append(f"  {kind}_{edge} : {value * 100:g};")
     lines += ["  slew_derate_from_library : 1;",
-              f"  default_max_transition : {max(slews):g};",
-              f"  lu_table_template ({delay}) {{",
-              "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;",
-              f"    {index_line('index_1', slews)}",
-              f"    {index_line('index_2', loads)}",
-              "  }",
-              f"  power_lut_template ({energy}) {{",
-              "    variable_1 : input_transition_time;",
-              "    variable_2 : total_output_net_capacitance;",
-              f"    {index_line('index_1', slews)}",
-              f"    {index_line('index_2', loads)}",
-              "  }"]
+              f"  default_max_transition : {max(max(slews) for slews, _ in grids):g};"]
+    for (slews, loads), (delay, energy) in names.items():
+        lines += [f"  lu_table_template ({delay}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    {index_line('index_1', slews)}",
+                  f"    {index_line('index_2', loads)}",
+                  "  }",
+                  f"  power_lut_template ({energy}) {{",
+                  "    variable_1 : input_transition_time;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    {index_line('index_1', slews)}",
+                  f"    {index_line('index_2', loads)}",
+                  "  }"]
     for result in results:
-        lines += cell_lines(result, delay, energy)
+        lines += cell_lines(result, *names[result.slews, result.loads])
     lines += ["}", ""]
     return "\n".join(lines)
 
