@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := build/lib/iris_tt.lib build/lib/iris_ss.lib
 
-.PHONY: all gds lef extracted template lib views test unit taps signoff kit-clamp tx-bench clean
+.PHONY: all gds lef extracted template lib views test unit taps signoff kit-clamp tx-bench rx-bench clean
 
 all: gds lef template extracted lib
 
@@ -66,6 +66,11 @@ kit-clamp:
 tx-bench: build/extracted/iris_tx.spice
 	$(PYTHON) -m iris.measure.tx --corner tt --out build/tx/tt --netlist $<
 	$(PYTHON) -m iris.measure.tx --corner ss --out build/tx/ss --netlist $<
+
+# the rx bench with plain ngspice on the extracted receiver
+rx-bench: build/extracted/iris_rx.spice
+	$(PYTHON) -m iris.measure.rx --corner tt --out build/rx/tt --netlist $<
+	$(PYTHON) -m iris.measure.rx --corner ss --out build/rx/ss --netlist $<
 
 clean:
 	rm -rf build

@@ -8,9 +8,11 @@ drawn by our own generators in Python on klayout.db, with the kit's PCells for d
 Today the library holds the lv power-rail clamp: the clamp finger `iris_clamp_finger` (three
 sg13_lv_nmos in series, each in its own isolated PWell), its detection circuit `iris_clamp_det`,
 and the 80 x 180 um clamp tile `iris_clamp_lv` that holds one detection circuit and 16 fingers
-under the pad ring's rails. The first lane cell is the TX driver `iris_tx`, a 4 mA
-current-steering driver with thick-oxide cascodes on its pads, with Verilog and Liberty views at
-tt and ss. Every other cell of the plan is listed as not built on `signoff/pending`.
+under the pad ring's rails. The lane cells so far are the TX driver `iris_tx`, a 4 mA
+current-steering driver with thick-oxide cascodes on its pads, the receiver `iris_rx`, which turns
+the 200 mV pair back into CMOS, and the rsil termination `iris_term`. The driver and the receiver
+have Verilog and Liberty views at tt and ss. Every other cell of the plan is listed as not built
+on `signoff/pending`.
 
 ## On a fresh machine
 
@@ -52,7 +54,7 @@ reports N/A there: nothing was compared, which is not a pass.
 |---|---|
 | `iris/` | the technology side: template and its reader, layer table, kit paths, PCell library, SPICE and LEF readers, `build` (GDS of every cell) |
 | `iris/cells/` | one generator a cell (`clamp_finger.py` makes `iris_clamp_finger`); `iris/cells/__init__.py` is the one cell registry |
-| `iris/measure/` | our measurements and checks: overstress (`stress`), clamp gate drive over a ramp (`ramp`), tap policy (`taps`), the kit's clamp on our benches (`kit_clamp`), swing, energy, tail current and delay of the TX bench (`tx`) |
+| `iris/measure/` | our measurements and checks: overstress (`stress`), clamp gate drive over a ramp (`ramp`), tap policy (`taps`), the kit's clamp on our benches (`kit_clamp`), swing, energy, tail current and delay of the TX bench (`tx`), sensitivity, delay and current of the RX bench (`rx`) |
 | `iris/views/` | view writers: LEF (`python3 -m iris.views lef`) and the Liberty characteriser (`python3 -m iris.views liberty`) |
 | `cells/` | schematics (`CELL.spice`) and Verilog models (`CELL.v`), written by hand |
 | `lef/` | LEF abstracts, generated from the layouts and committed |
@@ -70,8 +72,8 @@ After a change to a generator or a schematic, `make views` copies the rebuilt LE
 template over the committed ones, and `signoff run` checks that they are equal. `make` builds the
 Liberty files from the extracted netlists, which takes about three minutes.
 
-`make tx-bench` runs the TX bench with plain ngspice on the extracted driver at tt and ss, outside
-the sign-off, and prints its figures.
+`make tx-bench` and `make rx-bench` run the TX and RX benches with plain ngspice on the extracted
+driver and receiver at tt and ss, outside the sign-off, and print their figures.
 
 `make kit-clamp` runs the kit's own power clamp (sg13g2_IOPadIOVdd, from the kit's SPICE) on our
 steady, ramp and power-up stimuli at tt and ss, as a reference for the clamp document. It is not
