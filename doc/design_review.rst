@@ -37,8 +37,9 @@ Review of the plan
      - serious
      - rsil stays, as the requirements name it. The leg is bounded per corner (42.5 to 57.5 ohm
        at tt, 55 to 80 ohm at ss) and the link is judged at ss with that termination.
-     - spec rows term_r_tt, term_r_ss and link_rate. Not built yet: pending rows
-       ``iris:spec:term_r_tt``, ``iris:spec:term_r_ss``, ``iris:spec:link_rate``.
+     - spec rows term_r_tt and term_r_ss on the term bench of iris_term (see
+       the termination document). link_rate is not built yet: pending row
+       ``iris:spec:link_rate``.
    * - R2
      - A Metal4 bias bus with pins on both sides of every tile meets the kit's Metal3 to Metal5
        ring rails at the macro's outer side. A track at y = 150 um joins vdd, and one under
