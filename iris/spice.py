@@ -566,10 +566,11 @@ def read_vectors(path, wanted):
     return time, vectors
 
 
-def bench_deck(source, folder, lines, netlist):
-    """A bench under header lines and an include of the netlist, in folder under the bench's name."""
+def bench_deck(source, folder, lines, netlist=None):
+    """A bench under header lines and an include of the netlist if given, in folder under the bench's name."""
     source = Path(source)
     title, _, body = source.read_text().partition("\n")
+    included = [f".include {Path(netlist).resolve()}"] if netlist else []
     deck = Path(folder) / source.name
-    deck.write_text("\n".join([title, "", *lines, f".include {Path(netlist).resolve()}", "", body.lstrip("\n")]))
+    deck.write_text("\n".join([title, "", *lines, *included, "", body.lstrip("\n")]))
     return deck

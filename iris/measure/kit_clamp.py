@@ -15,7 +15,7 @@ from pathlib import Path
 
 from iris import kit as kit_paths
 from iris.kit import ROOT, KitError, kit_root
-from iris.spice import NgspiceError, run_ngspice
+from iris.spice import NgspiceError, bench_deck, run_ngspice
 
 BENCHES = {
     "kit_clamp_steady": ("leak_na", "ngate_v"),
@@ -41,13 +41,6 @@ def corner(name):
 
 def header(kit, entry):
     return [*kit_paths.corner_header(kit, entry), f".include {kit}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"]
-
-
-def write_deck(bench, folder, lines):
-    title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join([title, "", *lines, "", body.lstrip("\n")]))
-    return deck
 
 
 def figures(text, names, source):
@@ -90,7 +83,7 @@ def main(argv=None):
     for bench, names in BENCHES.items():
         start = time.monotonic()
         try:
-            log = run_ngspice(write_deck(bench, folder, lines), kit)
+            log = run_ngspice(bench_deck(ROOT / "benches" / f"{bench}.sp", folder, lines), kit)
             found = figures(log, names, bench)
             notes = [line.strip() for line in log.splitlines() if line.startswith("note:")]
             if bench == "kit_clamp_ramp":
