@@ -494,7 +494,13 @@ def spellings(name):
 
 def transient_plot(path):
     """The one transient plot of an ngspice rawfile."""
+    import logging
+
     from spicelib import RawRead
+
+    # spicelib's warnings would add lines to the stderr of our commands.
+    logging.getLogger("spicelib").addHandler(logging.NullHandler())
+    logging.getLogger("spicelib").propagate = False
 
     path = Path(path)
     if not path.is_file():

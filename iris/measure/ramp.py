@@ -9,7 +9,6 @@ are interpolated.
 """
 
 import argparse
-import logging
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -225,10 +224,6 @@ def main(argv=None):
         parser.error("--trigger-ma must be above zero")
     if not args.prefix:
         parser.error("--prefix must not be empty")
-
-    # spicelib's warnings are dropped because they would add lines to stderr.
-    logging.getLogger("spicelib").addHandler(logging.NullHandler())
-    logging.getLogger("spicelib").propagate = False
 
     try:
         result = measure(args.raw, args.ramp_end, args.rail, args.current, args.prefix,

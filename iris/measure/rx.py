@@ -9,7 +9,6 @@ one with a bit error, so an amplitude that passes again below a failing one does
 """
 
 import argparse
-import logging
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -18,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from iris.kit import ROOT, KitError, corner, corner_header, kit_root
-from iris.measure import finite_number, positive_count, tx
+from iris.measure import tx
 from iris.measure.tx import BITS, RATE, START, TxError, Window, crossings, device_count, integral
 from iris.spice import NgspiceError, RawfileError, bench_deck, read_vectors, run_ngspice
 
@@ -289,23 +288,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="folder for the deck, log and rawfiles of --corner")
     parser.add_argument("--netlist", type=Path, required=True, help="netlist that holds the cell")
     parser.add_argument("--cell", default="iris_rx", help="cell name (default iris_rx)")
-    parser.add_argument("--rate-gbps", type=finite_number, default=RATE / 1e9, metavar="GBPS",
-                        help=f"bit rate (default {RATE / 1e9:g})")
-    parser.add_argument("--bits", type=positive_count, default=BITS, help=f"measured bits (default {BITS})")
-    parser.add_argument("--start-ns", type=finite_number, default=START * 1e9, metavar="NS",
-                        help=f"start of the first measured bit (default {START * 1e9:g})")
+    tx.add_window_arguments(parser)
     args = parser.parse_args(argv)
 
     if args.corner and args.out is None:
         parser.error("--corner needs --out")
-    if args.rate_gbps <= 0:
-        parser.error("--rate-gbps must be above zero")
-
-    # spicelib's warnings would add lines to stderr.
-    logging.getLogger("spicelib").addHandler(logging.NullHandler())
-    logging.getLogger("spicelib").propagate = False
-
-    window = Window(args.start_ns * 1e-9, 1e-9 / args.rate_gbps, args.bits)
+    window = tx.window_from(parser, args)
     begun = clock.monotonic()
     try:
         devices, parasitics = device_count(args.netlist, args.cell)

@@ -8,7 +8,6 @@ waveform is taken as linear between the points that ngspice wrote.
 """
 
 import argparse
-import logging
 import math
 import re
 import sys
@@ -386,6 +385,21 @@ def report(result, devices, parasitics):
         print(f"note: {note}", file=sys.stderr)
 
 
+def add_window_arguments(parser):
+    """The bit rate, bit count and start of the measured bits, shared with the rx bench."""
+    parser.add_argument("--rate-gbps", type=finite_number, default=RATE / 1e9, metavar="GBPS",
+                        help=f"bit rate (default {RATE / 1e9:g})")
+    parser.add_argument("--bits", type=positive_count, default=BITS, help=f"measured bits (default {BITS})")
+    parser.add_argument("--start-ns", type=finite_number, default=START * 1e9, metavar="NS",
+                        help=f"start of the first measured bit (default {START * 1e9:g})")
+
+
+def window_from(parser, args):
+    if args.rate_gbps <= 0:
+        parser.error("--rate-gbps must be above zero")
+    return Window(args.start_ns * 1e-9, 1e-9 / args.rate_gbps, args.bits)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m iris.measure.tx",
@@ -398,11 +412,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="folder for the deck, log and rawfile of --corner")
     parser.add_argument("--netlist", type=Path, help="netlist that holds the cell")
     parser.add_argument("--cell", default="iris_tx", help="cell name (default iris_tx)")
-    parser.add_argument("--rate-gbps", type=finite_number, default=RATE / 1e9, metavar="GBPS",
-                        help=f"bit rate (default {RATE / 1e9:g})")
-    parser.add_argument("--bits", type=positive_count, default=BITS, help=f"measured bits (default {BITS})")
-    parser.add_argument("--start-ns", type=finite_number, default=START * 1e9, metavar="NS",
-                        help=f"start of the first measured bit (default {START * 1e9:g})")
+    add_window_arguments(parser)
     args = parser.parse_args(argv)
 
     if args.pattern:
@@ -412,14 +422,7 @@ def main(argv=None):
         parser.error("--netlist is needed to count the devices")
     if args.corner and args.out is None:
         parser.error("--corner needs --out")
-    if args.rate_gbps <= 0:
-        parser.error("--rate-gbps must be above zero")
-
-    # spicelib's warnings would add lines to stderr.
-    logging.getLogger("spicelib").addHandler(logging.NullHandler())
-    logging.getLogger("spicelib").propagate = False
-
-    window = Window(args.start_ns * 1e-9, 1e-9 / args.rate_gbps, args.bits)
+    window = window_from(parser, args)
     begun = clock.monotonic()
     try:
         devices, parasitics = device_count(args.netlist, args.cell)
