@@ -171,9 +171,9 @@ only such a file defines is an error. A device placed outside any
 ``test_device_at_top_level_of_included_file`` is kept as an expected failure
 to show this. ``.if`` blocks and a ``.subckt`` defined inside another are
 refused rather than guessed. A subcircuit defined in both files is taken from
-the netlist, as signoff drops the deck's own copies of cells. The measurement
-reads one operating point. A transient peak across a pair is not covered, and
-the ramp bench has its own figures.
+the netlist, as signoff drops the deck's own copies of cells. This command
+reads one operating point. A transient peak across a pair is read by the
+transient form below, which the clamp's event benches use.
 
 Comparison with a hand calculation
 ----------------------------------
@@ -274,3 +274,121 @@ stress_bad_*                          a garbled line, a device with three
                                       place of an operating point, a cut
                                       rawfile, a deck calling a missing cell
 ====================================  ========================================
+
+Transient reading
+-----------------
+
+A rail event or a zap stresses the devices only for a short time, and while
+the clamp conducts its own devices are driven hard on purpose. The transient
+reading ``iris.measure.transient_stress`` finds the same thin-oxide devices as
+the steady measurement and rates their six pairs at every point of a span of a
+transient rawfile (binary or ASCII). It prints four figures.
+
+=================  ==========================================================
+figure             what it is
+=================  ==========================================================
+``gate_v``         largest judged gs, gd or gb pair
+``other_v``        largest ds, db or sb pair of any device over the whole
+                   span, conduction windows included
+``window_gate_v``  largest gate pair of the conducting devices inside the
+                   windows, reported but not judged
+``above_us``       time in microseconds, outside the windows, during which
+                   any pair of any device is above ``--level`` (1.32 V by
+                   default)
+=================  ==========================================================
+
+A conduction window (``--window START END``, in seconds, repeatable) marks
+the time in which the clamp is meant to conduct, and ``--conducting`` names
+the devices that do. Inside the windows the gate pairs of those devices go to
+``window_gate_v`` instead of ``gate_v``. Every other pair, and every pair of
+the other devices, is judged at every instant. ``window_gate_v`` is printed
+only when there is a window and a conducting device.
+
+A selector is one or more clauses ``TERMINAL=PATTERN`` separated by spaces,
+with the terminal one of d, g, s and b. The pattern is a shell-style pattern
+(``*``, ``?``, ``[fc]``), case-insensitive, and it is matched against the
+terminal's base net, which is the node name cut at its first ``__``. The
+extractor names the pieces of one net ``f__label41xt5``, ``f__label41xt6`` and
+so on, so ``--conducting "g=xdut.f"`` selects every device whose gate is on a
+piece of ``xdut.f``, and ``"d=xdut.xf*_mid2 g=xdut.c"`` needs both clauses to
+hold. A device that matches any selector conducts. A selector that matches
+no device is an error, because a typo would otherwise exempt nothing without
+a word.
+
+The span is the whole rawfile unless ``--from`` or ``--to`` is given. The
+rawfile's time must cover the span and every window, within 1e-9 of its own
+time scale, and each window must lie inside the span. We take every waveform
+as linear between the points that ngspice wrote. A maximum over a region
+comes from the points inside it and from the values interpolated at its
+edges, which are the span ends and the window edges. An edge belongs to both
+sides, so a gate peak just inside a window still leaves the value at the
+window's edge in ``gate_v``. The time above the level is found on the
+envelope (the largest pair of any device at each point), with crossings
+interpolated linearly. Between two points each pair is the absolute value of
+a straight line, so the true envelope never lies above that interpolation and
+the time is not underestimated. Ties go to the first device, then the first
+pair in the order gs, gd, gb, ds, db, sb, then the earliest time.
+
+Every terminal's node must be in the rawfile. A bench that saves only some
+vectors can write ``.save v(NODE)`` for each name that
+``terminal_nodes(deck, netlist)`` returns. A missing node, a missing,
+empty, cut or garbled rawfile, one without a transient plot, a time that does
+not increase, a NaN, a region that is not covered and a bad selector all end
+the command with one ``error:`` line and status 1.
+
+The deck ``tests/cases/tstress_hand_tb.cir`` holds every terminal of an
+sg13_lv_nmos (XA) and an sg13_lv_pmos (XB) with PWL sources. XA's gate is a
+1.6 V triangle peaking at 5 ns and XB's source a triangle from 0.6 V to 2.0 V
+at 12 ns, so by hand XA gs is above 1.32 V for 1.05 ns around 5 ns and XB ds
+for 1.942857 ns up to 12.971429 ns. With a window from 4 ns to 6.5 ns on XA's
+gate, its judged gate pair is the 1.066667 V at the window's start. These
+commands were run from the repository root with ngspice 45:
+
+.. code-block:: console
+
+   $ mkdir -p build/run-tstress/hand
+   $ cp tests/cases/tstress_hand_tb.cir tests/cases/tstress_hand.spice build/run-tstress/hand/
+   $ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/run-tstress/hand/
+   $ (cd build/run-tstress/hand && PDK=ihp-sg13g2 ngspice -b tstress_hand_tb.cir)
+   $ python3 -m iris.measure.transient_stress --netlist tests/cases/tstress_hand.spice \
+         --deck tests/cases/tstress_hand_tb.cir --raw build/run-tstress/hand/tstress_hand.raw \
+         --window 4e-9 6.5e-9 --conducting g=ag --name hand
+   hand_gate_v = 1.066667
+   hand_other_v = 2.000000
+   hand_window_gate_v = 1.600000
+   hand_above_us = 0.001943
+   gate pair: xdut.xa gs 1.066667 V at 4e-09 s
+   other pair: xdut.xb ds 2.000000 V at 1.2e-08 s
+   window gate pair: xdut.xa gs 1.600000 V at 5e-09 s
+   last above 1.32 V: 1.29714e-08 s
+   rated: 2 devices, 226 points
+
+Without the window the same run gives ``gate_v = 1.600000`` on XA gs at
+5 ns and ``above_us = 0.002993``, the 2.992857 ns of both triangles. A line
+``still above 1.32 V at the end of the span`` is added when the envelope ends
+above the level, and ``never above`` replaces the ``last above`` line when it
+never gets there. Note that ``above_us`` is rounded to 1 ps, so a time
+above of a few picoseconds shows properly only in ``measure_transient``,
+which returns seconds.
+
+``tests/measure/test_transient_stress.py`` repeats the hand run in both forms
+and checks every figure within 1 % and every time within one 0.1 ns step. It
+also runs ``tstress_steady_tb.cir``, which writes an operating point and then
+a transient from the same sources, and checks that the reading over the first
+femtosecond gives the steady measurement's worst device, pair and voltage
+within 1 µV. The other inputs were written by hand on the two devices of
+``tstress_cell.spice``, whose nets carry extractor suffixes.
+
+============================  ================================================
+case                          what it shows
+============================  ================================================
+tstress_level (over, under)   XA ds at 1.3201 V and 1.3199 V at one point,
+                              beside 1.3 V on XB
+tstress_order (a, b)          XA worst in gate and window gate, XB worst in
+                              the other pairs, then the two swapped
+tstress_window                a 1.8 V gate peak between points 10 ps away,
+                              for windows that start just before or just
+                              after it
+tstress_hand, tstress_steady  ngspice runs with the kit's models, against
+                              hand figures and against the steady reading
+============================  ================================================

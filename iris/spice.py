@@ -541,24 +541,39 @@ def trace_values(path, plot, name):
     return values
 
 
-def read_vectors(path, wanted):
-    """Time and the wanted vectors of the transient plot, by the names asked for."""
-    import numpy as np
-
-    path = Path(path)
-    plot = transient_plot(path)
-    names = plot.get_trace_names()
-    if not names or names[0].lower() != "time":
-        raise RawfileError(f"{path}: the transient plot does not start with a time vector")
+def match_vectors(names, wanted):
+    """The trace of names that each wanted vector is (the first one in any of its spellings),
+    and the wanted vectors that no trace is."""
+    first = {}
+    for position, trace in enumerate(names):
+        first.setdefault(trace.lower(), position)
 
     found = {}
     missing = []
     for name in wanted:
-        match = [trace for trace in names if trace.lower() in spellings(name)]
-        if match:
-            found[name] = match[0]
+        positions = [first[spelling] for spelling in spellings(name) if spelling in first]
+        if positions:
+            found[name] = names[min(positions)]
         else:
             missing.append(name)
+    return found, missing
+
+
+def read_vectors(path, wanted):
+    """Time and the wanted vectors of the transient plot, by the names asked for."""
+    path = Path(path)
+    return plot_vectors(path, transient_plot(path), wanted)
+
+
+def plot_vectors(path, plot, wanted):
+    """Time and the wanted vectors of a transient plot that transient_plot read from path."""
+    import numpy as np
+
+    names = plot.get_trace_names()
+    if not names or names[0].lower() != "time":
+        raise RawfileError(f"{path}: the transient plot does not start with a time vector")
+
+    found, missing = match_vectors(names, wanted)
     if missing:
         raise RawfileError(f"{path}: no vector {', '.join(missing)} (vectors: {', '.join(names)})")
     vectors = {name: trace_values(path, plot, trace) for name, trace in [("time", names[0]), *found.items()]}
