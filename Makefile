@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := build/lib/iris_tt.lib build/lib/iris_ss.lib
 
-.PHONY: all gds lef extracted template lib views test unit taps signoff kit-clamp tx-bench rx-bench clean
+.PHONY: all gds lef extracted template lib views test unit taps signoff kit-clamp events tx-bench rx-bench clean
 
 all: gds lef template extracted lib
 
@@ -61,6 +61,11 @@ signoff: all
 kit-clamp:
 	$(PYTHON) -m iris.measure.kit_clamp --corner tt --out build/kit_clamp/tt
 	$(PYTHON) -m iris.measure.kit_clamp --corner ss --out build/kit_clamp/ss
+
+# the clamp's rail events with plain ngspice on the extracted tile, as the sign-off runs them
+events: build/extracted/iris_clamp_lv.spice
+	$(PYTHON) -m iris.measure.events --netlist $< --corner tt --out build/events/tt
+	$(PYTHON) -m iris.measure.events --netlist $< --corner ss --out build/events/ss
 
 # the tx bench with plain ngspice on the extracted cell
 tx-bench: build/extracted/iris_tx.spice

@@ -1,0 +1,26 @@
+* clamp_event_hbm: 100 pF at 2 kV through 1.5 kohm into the unpowered rail of the lv clamp tile
+
+* Every node starts at 0 V (uic), as on an unpowered chip, and the network's
+* capacitor starts charged.
+chbm hbm 0 100p ic=2000
+rhbm hbm iovdd 1.5k
+rcore vdd 0 1g
+
+* The default trapezoidal rule stalls in the tail at ss (timestep too small at 1.4 us).
+.option method=gear
+xdut iovdd 0 vdd 0 iris_clamp_lv
+
+.control
+set num_threads=1
+
+* The step count bounds the run; one that stops short of its end is void.
+stop after 1000
+tran 0.1n 4u 0 50n uic
+if time[length(time)-1] < 3.999u
+  echo "error: clamp_event_hbm stopped at its step limit"
+  quit 1
+end
+write clamp_event_hbm.raw
+.endc
+
+.end

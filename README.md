@@ -54,7 +54,7 @@ reports N/A there: nothing was compared, which is not a pass.
 |---|---|
 | `iris/` | the technology side: template and its reader, layer table, kit paths, PCell library, SPICE and LEF readers, `build` (GDS of every cell) |
 | `iris/cells/` | one generator a cell (`clamp_finger.py` makes `iris_clamp_finger`); `iris/cells/__init__.py` is the one cell registry |
-| `iris/measure/` | our measurements and checks: overstress (`stress`), clamp gate drive over a ramp (`ramp`), tap policy (`taps`), the kit's clamp on our benches (`kit_clamp`), swing, energy, tail current and delay of the TX bench (`tx`), sensitivity, delay and current of the RX bench (`rx`) |
+| `iris/measure/` | our measurements and checks: overstress (`stress`), the same over a transient (`transient_stress`), the clamp's rail events (`events`), clamp gate drive over a ramp (`ramp`), tap policy (`taps`), the kit's clamp on our benches (`kit_clamp`), swing, energy, tail current and delay of the TX bench (`tx`), sensitivity, delay and current of the RX bench (`rx`) |
 | `iris/views/` | view writers: LEF (`python3 -m iris.views lef`) and the Liberty characteriser (`python3 -m iris.views liberty`) |
 | `cells/` | schematics (`CELL.spice`) and Verilog models (`CELL.v`), written by hand |
 | `lef/` | LEF abstracts, generated from the layouts and committed |
@@ -74,6 +74,10 @@ Liberty files from the extracted netlists, which takes about three minutes.
 
 `make tx-bench` and `make rx-bench` run the TX and RX benches with plain ngspice on the extracted
 driver and receiver at tt and ss, outside the sign-off, and print their figures.
+
+`make events` runs the clamp's rail events (recovery, HBM, cold, glitch, power-down, step and
+fast power-ups) on the extracted tile at tt and ss, as the sign-off's events bench does, and
+prints each case's figures, points and run time.
 
 `make kit-clamp` runs the kit's own power clamp (sg13g2_IOPadIOVdd, from the kit's SPICE) on our
 steady, ramp and power-up stimuli at tt and ss, as a reference for the clamp document. It is not
