@@ -21,6 +21,8 @@ BENCHES = {
     "kit_clamp_steady": ("leak_na", "ngate_v"),
     "kit_clamp_ramp": ("gate_min_v", "on_ns", "trigger_v"),
     "kit_clamp_powerup": ("peak_ma",),
+    "kit_clamp_recovery": ("gate_max_v", "gate_end_v", "peak_ma", "inv_n_gate_max_v", "inv_p_gate_max_v"),
+    "kit_clamp_hbm": ("rail_10ns_v", "rail_50ns_v", "rail_100ns_v", "release_ns", "rail_end_v", "gate_max_v"),
 }
 
 RAMP_END = "10e-9"
