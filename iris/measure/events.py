@@ -65,6 +65,7 @@ class Case:
 CASES = [
     Case("recovery", "clamp_event_recovery.sp", 30e-6, window=(10e-9, 120e-9 + HOLD_LIMIT)),
     Case("hbm", "clamp_event_hbm.sp", 4e-6, powered=False, current=None, extra=["hbm"]),
+    Case("hbm_ls", "clamp_event_hbm_ls.sp", 4e-6, powered=False, rated=False, current=None, extra=["hbm", "coil"]),
     Case("cold", "clamp_event_cold.sp", 50e-6, powered=False, temp=-40),
     Case("glitch", "clamp_event_glitch.sp", 2e-6),
     Case("powerdown", "clamp_event_powerdown.sp", 5e-6),
@@ -161,6 +162,11 @@ def hbm_reading(released, start, end):
     return (start, min(released + HOLD_LIMIT, end)), [(start, min(released, start + HOLD_LIMIT))]
 
 
+def network_current(vectors):
+    """Current through the HBM network's 1.5 kohm, which ends at the coil where there is one."""
+    return (vectors["hbm"] - vectors.get("coil", vectors["iovdd"])) / HBM_NETWORK
+
+
 def worst_of(outcomes, names=("gate_v", "ds_v")):
     """Largest of each figure over the rated cases, with the case that sets it; the first case
     wins a tie."""
@@ -173,6 +179,11 @@ def worst_of(outcomes, names=("gate_v", "ds_v")):
             if name not in worst or value > worst[name][0]:
                 worst[name] = (value, outcome.case.name)
     return worst
+
+
+def stays_off(outcome):
+    """A power-up keeps the clamp off when the rail current never passes 1 mA."""
+    return outcome.figures["peak_ma"] <= FIRE_MA
 
 
 def at(time_points, values, instant):
@@ -214,14 +225,13 @@ def run_case(case, header, netlist, folder, kit, conducting=CONDUCTING):
     span, windows = (start, end), []
     if case.window:
         windows = [case.window]
-    if case.name == "hbm":
+    if case.name.startswith("hbm"):
         span, windows = hbm_reading(released, start, end)
         if released is None:
             lines.append(f"the stack never reached {DRIVE_ON} V of gate drive")
         else:
             figures["release_ns"] = released * 1e9
-            current = (vectors["hbm"] - vectors["iovdd"]) / HBM_NETWORK
-            figures["release_ma"] = at(time_points, current, released) * 1e3
+            figures["release_ma"] = at(time_points, network_current(vectors), released) * 1e3
         figures["rail_peak_v"] = float(vectors["iovdd"].max())
         for instant in HBM_TIMES:
             figures[f"rail_{round(instant * 1e9)}ns_v"] = at(time_points, vectors["iovdd"], instant)
@@ -355,7 +365,7 @@ def main(argv=None):
             if outcome is None:
                 return 1
             report(outcome)
-            if outcome.figures["peak_ma"] <= FIRE_MA:
+            if stays_off(outcome):
                 fastest = case.rise
                 break
         if fastest is None:

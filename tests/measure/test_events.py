@@ -85,6 +85,13 @@ def test_hbm_without_conduction_has_no_window():
     assert events.hbm_reading(None, 1e-12, 4 * US) == ((1e-12, 4 * US), [])
 
 
+def test_network_current_is_read_across_the_resistor():
+    plain = {"hbm": np.array([2000.0]), "iovdd": np.array([500.0])}
+    assert events.network_current(plain) == pytest.approx([1.0])
+    coiled = dict(plain, coil=np.array([1250.0]))
+    assert events.network_current(coiled) == pytest.approx([0.5])
+
+
 # worst case
 
 def outcome(name, gate, ds, rated=True):
@@ -108,6 +115,12 @@ def test_unrated_cases_do_not_set_the_worst():
 def test_tie_goes_to_the_first_case():
     worst = events.worst_of([outcome("step", 1.4, 1.0), outcome("cold", 1.4, 1.0)])
     assert worst["gate_v"] == (1.4, "step")
+
+
+@pytest.mark.parametrize("peak, off", [(0.9999, True), (1.0, True), (1.0001, False)])
+def test_powerup_just_past_1_ma_fires(peak, off):
+    ramp = Outcome(events.POWERUPS[0], None, {"peak_ma": peak}, [], 0.0, 0)
+    assert events.stays_off(ramp) is off
 
 
 # decks
