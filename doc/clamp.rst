@@ -481,3 +481,237 @@ for NWell and nBuLay to the substrate. The kit's isolbox diode model sets
 ``bv = 9.7`` for the isolated PWell to NWell junction and ``bv = 13.54`` for
 the NWell edge to the substrate. These are model parameters, not ratings, but
 they are well above the 3.6 V that those junctions see in the tile.
+
+Rail events
+-----------
+
+The steady rating holds the clamp on a rail at 3.3 and 3.6 V. Around a rail event we hold the
+devices to the process specification itself, because no other limit applies there. The SG13G2
+Process Specification gives the thin-oxide devices "VGS ≤ 1,65 V @ 125°C" (sections 2.1 to 2.3)
+with no duration, and a drain-source breakdown of 2.0 V minimum (BVDSSN013 and BVDSSNI013,
+measured under condition A.f1 of Attachment A). It states no transient or pulsed rating (the
+words pulse and transient do not occur in its text). So in every event case no gate pair (gs,
+gd, gb) of a thin-oxide device may exceed 1.65 V, and no other pair (ds, db, sb) may reach 2.0
+V. The rows are clamp_event_gate and clamp_event_ds. The time that a case spends above our
+steady rating of 1.32 V is reported beside them.
+
+While the clamp conducts, the stack's gates follow the rail on purpose, so a case with a
+conduction window treats the gate pairs of the stack and of the drivers that pull its gates up
+(M1, Mp1, Mp2 and Mp3) apart. Inside the window their gate pairs are reported, beside the kit's
+clamp on the same stimulus, and not bounded. Every other pair of those devices, and every pair of
+every other device, is held to the ratings at every instant, inside the window too. The window
+is fixed by the stimulus and never by what the clamp does.
+
+.. list-table:: Event cases (iovss at 0 V)
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Case
+     - Stimulus on iovdd
+     - Conduction window
+   * - recovery
+     - vddio, to 6 V in 10 ns at 10 ns, 100 ns at 6 V, back to vddio in 10 ns, read to 30 us
+     - from 10 ns to 2 us after the plateau (2.12 us)
+   * - hbm
+     - unpowered (every node at 0 V), 100 pF charged to 2 kV discharged through 1.5 kohm, vdd
+       floating, read to 2 us after the stack lets go (4 us if it never does)
+     - from the zap until the stack's least gate drive falls below 0.7 V for the last time, at
+       most 2 us
+   * - hbm_ls
+     - the same with the tester's 7.5 uH in series (reported, not bounded)
+     - as hbm
+   * - cold
+     - 0 to 3.6 V in 10 us at -40 C with the corner's process, read to 50 us
+     - none
+   * - glitch
+     - vddio, +0.6 V for 20 ns with 1 ns edges, read to 2 us
+     - none
+   * - powerdown
+     - vddio to 0 in 100 ns, read to 5 us
+     - none
+   * - step
+     - vddio to 3.6 V with a 1 ns edge, 5 us there, back with a 1 ns edge, read to 10 us
+     - none
+   * - powerup
+     - 0 to vddio in 100 ns, 700 ns and 1 us, read to 5 us (reported, not bounded)
+     - none
+
+Power-up stays rated at the 10 us ramp of the row clamp_powerup. The HBM network's 150 ns time
+constant leaves less than 1.32 V of its charge on the rail only after about 1.1 us, so the stack
+must conduct that long, and a timer that holds it that long may also fire on a fast power-up.
+So the fast power-ups are reported, not bounded: the bench runs them from the fastest down and
+stops at the first whose peak rail current is 1 mA or less (``powerup_fastest_ns``). A ramp that
+fires the clamp prints the pairs after the stack lets go, which the recovery case bounds.
+
+The events bench is one command, ``python3 -m iris.measure.events``, that signoff runs once a
+corner on the extracted tile (``make events`` runs it outside the sign-off). It writes each case's
+deck from ``benches/clamp_event_*.sp`` under the corner's header, with the steady bench's Newton
+start for the powered cases, a ``.save`` of every device terminal, and ``.temp -40`` for the cold
+case. Each run is bounded by 1000 accepted time points (``stop after``), and a run that stops
+short of its end is void. The largest time step is set per case (20 ns to 0.5 us), so the tails
+are cheap and the edges fine. The transient overstress measurement (see the overstress document)
+reads every pair of all 1003 extracted devices, and the peak lines name each device by its
+schematic name, matched on its nets. The HBM decks integrate with Gear's method, because the
+trapezoidal rule stopped at ss in the tail with a timestep too small.
+
+Results on today's tile
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the whole sign-off run of commit 8c80d70 on the extracted tile (the
+events bench, at tt 25 C and ss 125 C). Both rows fail, as expected until the circuit changes.
+"Judged" means every pair the rows bound: gate pairs outside the window and of the
+non-conducting devices inside it, other pairs everywhere. Devices are named as in the
+schematic.
+
+.. list-table:: Judged pairs, tt / ss (limits 1.65 V gate, 2.0 V other)
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Case
+     - Largest gate pair
+     - Largest other pair
+     - Time above 1.32 V outside the window
+   * - recovery
+     - 4.10 / 4.23 V, Mp5 gate-bulk on the 6 V plateau
+     - 3.62 / 3.82 V, Mr source-bulk at the 6 V edge
+     - 19.8 / 3.3 us, last at 21.95 / 5.41 us
+   * - hbm
+     - 6.87 / 8.21 V, M2 gate-source in the first 50 ps
+     - 7.75 / 8.82 V, Mr drain-source in the first 30 ps
+     - 1.78 / 1.75 us, still above at the end
+   * - cold
+     - 1.29 / 1.31 V, Mn1 gate-bulk
+     - 1.30 / 1.37 V, Mp2 drain-bulk
+     - none / 32.7 us, last at 42.5 us
+   * - glitch
+     - 1.47 / 1.46 V, Mp4 gate-bulk at the edge
+     - 1.65 / 1.77 V, Mr
+     - 25 / 21 ns
+   * - powerdown
+     - 1.64 / 1.59 V, Mp1 gate-source at the end of the fall
+     - 1.12 / 1.12 V, Mp2
+     - 60 / 89 ns
+   * - step
+     - 1.39 / 1.39 V, M1 gate-source on the down step
+     - 1.30 / 1.30 V, M2
+     - 4 / 5 ns
+
+.. list-table:: Conduction windows, tt / ss
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - recovery
+     - hbm
+   * - largest gate pair of the stack and its drivers in the window (reported)
+     - 5.42 / 5.53 V, bottom stack device gate-source
+     - 7.65 / 9.18 V, Mp1 gate-bulk
+   * - largest gate pair after the window
+     - 1.83 / 1.93 V, bottom stack device at the window's end
+     - 2.30 / 2.00 V, Mn1 gate-bulk
+   * - largest other pair after the window
+     - 1.81 / 1.91 V, bottom stack device drain-bulk
+     - 2.11 / 1.87 V, Mp3 drain-source
+   * - peak rail current
+     - 3.24 / 2.61 A
+     -
+   * - stack lets go (least gate drive under 0.7 V)
+     -
+     - 403 / 425 ns, with 89.7 / 76.8 mA still flowing
+   * - rail at 10, 50 and 100 ns
+     -
+     - 2.79, 2.33, 1.74 V / 3.26, 2.70, 1.94 V
+   * - rail peak, and at the end of the reading (2 us after the release)
+     -
+     - 11.0 V, 3.99 V / 12.4 V, 3.22 V
+
+In the HBM case the stack holds the rail under 3.3 V from 10 ns on, but it lets go after about
+400 ns while the network still carries 90 mA, and the rest of the charge lifts the rail to 4.0 V
+(3.2 V at ss) with the clamp off. That tail is what review row E1 foresaw. As a check of the
+release figures, the network alone gives 1.333 A x exp(-402.7 ns / 150 ns) = 91.0 mA at the
+release, 90.4 mA with the 0.9 V rail taken off, against 89.7 mA from the run.
+
+The stated network has no series inductance, so its 1.33 A arrives at once and the rail jumps to
+11 V (12.4 V at ss) within 50 ps, before the detection circuit can act. The first 50 ps set
+both rows. A tester's network has a series inductance (7.5 uH in the usual model, 2 to 10 ns of
+rise), and the bench reports that network too as the unrated case hbm_ls (benches/
+clamp_event_hbm_ls.sp, run on commit 284ef1d): the rail peaks at 3.69 / 3.24 V, the judged gate
+pair is 2.20 / 2.41 V (M2, M5) and the other pair 2.41 / 2.51 V (Mr), and the stack lets go at
+400 / 422 ns with 88.8 / 76.3 mA flowing. The rows keep the stated network.
+
+.. list-table:: Power-ups faster than the rated 10 us, tt / ss
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Ramp
+     - Peak rail current
+     - Largest gate and other pair
+     - After the stack lets go
+   * - 100 ns
+     - 1577 / 1265 mA (fires)
+     - 3.01 / 3.07 V, 2.00 / 2.10 V
+     - lets go at 699 / 753 ns, then 2.20 / 2.23 V gate and 2.00 / 2.08 V other
+   * - 700 ns
+     - 0.060 / 500 mA (fires at ss)
+     - 1.37 / 1.96 V, 1.36 / 1.87 V
+     - ss: lets go at 977 ns, then 1.96 V gate and 1.87 V other
+   * - 1 us
+     - not run / 0.041 mA
+     - ss: 1.34 V (Mn1), 1.35 V (Mp3)
+     -
+
+So the fastest of the three that keeps the clamp at 1 mA or less is 700 ns at tt and 1 us at
+ss. The glitch does not fire the clamp: the stack's least gate drive reaches 0.28 / 0.37 V, and
+the peak rail current of 0.60 / 3.0 mA is the charge of the rail's edge at tt and subthreshold
+current of the stack at 125 C.
+
+The measurement was compared once with the steady bench on real data. Over the first 0.1 ns of
+the recovery case at tt in the same sign-off run (the operating point on a 3.3 V rail), the
+transient reading gives 1.1046 V on Mp2 drain-bulk as the largest pair, against the 1.105 V of
+clamp_overstress.
+
+The kit's clamp on the same stimuli
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make kit-clamp`` runs sg13g2_IOPadIOVdd on the recovery and HBM stimuli too
+(benches/kit_clamp_recovery.sp and kit_clamp_hbm.sp, run at commit 71b6da1). Its devices are thick-oxide, so the figures are not held to our rows.
+
+.. list-table:: tt / ss
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - iris_clamp_lv
+     - sg13g2_IOPadIOVdd
+   * - recovery: largest gate-source of the clamp in the window
+     - 5.42 / 5.53 V (stack)
+     - 0.61 / 0.65 V (its clamp barely conducts, 37 / 28 mA)
+   * - recovery: largest gate-source of the trigger devices
+     - 5.42 / 5.53 V (stack and drivers together)
+     - 3.82 / 3.81 V (inverter NMOS), 2.44 V (inverter PMOS)
+   * - HBM: rail at 10, 50 and 100 ns
+     - 2.79, 2.33, 1.74 V / 3.26, 2.70, 1.94 V
+     - 7.54, 6.77, 6.36 V / 8.50, 7.73, 6.83 V
+   * - HBM: clamp lets go
+     - 403 / 425 ns
+     - 486 / 533 ns
+   * - HBM: rail 2 us after the release
+     - 3.99 / 3.22 V
+     - 6.39 / 6.11 V
+   * - HBM: largest clamp gate-source until the release
+     - 7.65 / 9.18 V (any stack or driver gate pair)
+     - 6.25 / 6.86 V
+
+On a powered rail the kit's RC node starts at the rail, so its inverter keeps the clamp gate low
+and the 6 V plateau passes with only 37 mA through the clamp. On the HBM network the kit's clamp
+holds the rail near 7 V and, like ours, lets go after about half a microsecond with charge left
+on the network.
+
+Time
+~~~~
+
+The events bench ran 1056 time points at tt and 1172 at ss in the sign-off run of commit
+8c80d70, 153 s and 166 s of CPU (each case's points and seconds are in its log). The HBM case
+with the inductive network adds about 100 points and 20 s a corner. The whole spec stage took
+586 s against 630 s before the bench was added (commit ef69d72), both on an 8-core machine
+shared with other runs, so the difference is within the noise of the machine.

@@ -12,7 +12,9 @@ fingers of a clamp tile. Mc1 is a MOS capacitor, because a MIM plate cannot lie 
 rails, and the TX pads are modelled two-state, with a released pair read as both high. In the
 clamp's detection circuit the isolation rings of the NMOS sit on the circuit's own nodes rather
 than on iovdd, so that their junctions hold those nodes low in an event, and the ramp is checked
-once more with the well junctions that the extraction leaves out.
+once more with the well junctions that the extraction leaves out. The clamp's rail events are
+judged on the extracted tile against the process specification's own limits, with a conduction
+window fixed by each stimulus, and power-ups faster than 10 us are reported, not bounded.
 
 The tables give each failing case in our own words, as the document "Design review of the iris-pad
 plan" records it, with its severity, the fix and the test or run that covers it. A cover that does
@@ -312,38 +314,46 @@ against 0.847 V of gate drive). Nine faults were found.
      - serious
      - None yet. Ideal 2 Mohm bleeders (mid nodes to d and c, v to a) cut the tail to about 5 us
        but do not fit the tile as rhigh.
-     - pending row ``project:clamp_recovery``
+     - the recovery case of the events bench on the extracted tile, rows clamp_event_gate and
+       clamp_event_ds. Both fail on today's tile: pending rows ``iris:spec:clamp_event_gate``
+       and ``iris:spec:clamp_event_ds``.
    * - D3
      - Node v floats at cold. A 10 us power-up to 3.6 V at ss and -40 C puts 1.41 V on Mp2
        drain-source for 28 us.
      - moderate
      - None yet. -40 C is outside the specification's corners.
-     - pending row ``project:clamp_cold``
+     - the cold case of the events bench (3.6 V in 10 us at -40 C, at tt and ss process), rows
+       clamp_event_gate and clamp_event_ds, pending as in D2
    * - D4
      - A 1 us power-up at ss puts 1.35 V on Mp3 and on the bottom stack device for 0.7 us, and a
        700 ns ramp fires the clamp (867 mA).
      - moderate
      - The clamp is rated for supply ramps of 10 us or slower, the power-up row's ramp.
-     - spec row clamp_powerup at 10 us; pending row ``project:clamp_fast_powerup``
+     - spec row clamp_powerup at 10 us, and the power-up cases of the events bench, which report
+       the fastest of 100 ns, 700 ns and 1 us that keeps the clamp at 1 mA or less and the pairs
+       after a firing ramp lets go
    * - D5
      - A +0.6 V glitch of 20 ns with 1 ns edges on a powered rail fires the clamp (1.94 A at ss
        from an ideal source), and it stays on for 0.8 us.
      - moderate
      - None yet. The requirements set no noise limit. An RC-triggered clamp fires on any edge
        fast enough, so the rail's decoupling must keep steps slower.
-     - pending row ``project:clamp_glitch``
+     - the glitch case of the events bench, which reports the peak rail current and the stack's
+       largest gate drive, rows clamp_event_gate and clamp_event_ds, pending as in D2
    * - D6
      - A fall of the rail from 3.3 V to 0 in 100 ns puts 1.64 V on the gate-source of Mp1 and M1,
        because R1 and Mc1 hold b up.
      - low
      - None yet (a diode from b to iovdd was proposed).
-     - pending row ``project:clamp_powerdown``
+     - the power-down case of the events bench, rows clamp_event_gate and clamp_event_ds,
+       pending as in D2
    * - D7
      - A step of the rail from 3.3 to 3.6 V with 1 ns edges puts 1.375 V on Mp2 drain-source for
        4 ns.
      - low
      - None.
-     - pending row ``project:clamp_step``
+     - the step case of the events bench, rows clamp_event_gate and clamp_event_ds, pending as
+       in D2
    * - D8
      - The device table said Mc1 is inverted in an event. A C-V run of the 40/5 um NMOS gives
        0.34 pF at 0 V and 2.1 pF at 0.4 V, and in the ramp b is only 0.1 to 0.4 V above a.
@@ -366,3 +376,183 @@ Noted for the designers, with no limit to judge them against: the highest leakag
 125 C (23.5 uA at 3.3 V, above the 20 uA that the ss row allows, but ff is not a specification
 corner), and in the ramp the stack's gates are driven close to the rail, up to 5.9 V gate-source
 on the bottom device, which the models cannot rate.
+
+Review of the rail-event, hv clamp, bias and tile plan
+------------------------------------------------------
+
+After the central cells landed, the plan's rail-event rating of the clamp, the hv reference
+clamp, the bias tile, the spacer and corner tiles and the order of work were reviewed by one
+reviewer with the requirements, the plan and the work items. Four faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - One RC timer sets both how long the clamp holds and the fastest power-up that does not
+       fire it. An HBM network of 1.5 kohm and 100 pF leaves less than 1.32 V of its charge on
+       the rail only after about 1.1 us, and a timer long enough for that lags a 1 us power-up
+       by about 2 V, while today's 200 ns timer already fires at 700 ns at ss. Rows that judged
+       fast power-ups outside a window set by the clamp's own conduction would fail by
+       construction or excuse a false trigger.
+     - serious
+     - Power-up stays rated at the locked row's 10 us. Faster ramps report the fastest one that
+       keeps the clamp at 1 mA or less, and the pairs after a firing ramp lets go. The conduction
+       window is fixed by the stimulus (see the clamp document).
+     - the events bench on the extracted tile at tt and ss: rows clamp_event_gate and
+       clamp_event_ds over the HBM and recovery cases, the figure powerup_fastest_ns and the HBM
+       release and rail figures. Both rows fail on today's tile: pending rows
+       ``iris:spec:clamp_event_gate`` and ``iris:spec:clamp_event_ds``.
+   * - E2
+     - A beta multiplier without its start-up device, started from 0 V with vdd ramped in 1 us
+       or 100 us, reached 90% of its current within 0.94 us of vdd's 90% point, because the
+       ramp kicks the loop on through its capacitances. The fault bias_no_startup could not fail
+       bias_startup on the ramps alone. Held at zero current with vdd up and then released, the
+       same loop stayed off for 5.4 us at tt.
+     - serious
+     - The bias bench adds a start from the loop's zero-current state with vdd already up, and
+       start_us is the largest of the three starts. The loop nodes are labelled in the tile.
+     - spec row bias_startup and fault bias_no_startup. Not built yet: pending rows
+       ``iris:spec:bias_startup`` and ``fault:bias_no_startup``.
+   * - E3
+     - On the extracted clamp tile (1005 devices) a time point costs about 57 ms, and the event
+       cases at the spans their figures need come to about 65 minutes of CPU, on top of 38
+       minutes of CI without the duplicate bench steps.
+     - serious
+     - The event benches get 10 minutes of CPU at tt and ss together (about 10,000 points),
+       with fine steps only at the stimulus edges, long steps in the tails and a step count on
+       every run. The HBM run is read to 2 us after the release.
+     - the events bench, which prints each case's points and seconds, and the spec stage's time
+       in the closing note of the work that added it
+   * - E4
+     - The pending row kit_abutment_array and row R2 name the macro between kit cells, but the
+       tile work would have closed the row with a tile-level array, and the macro's end spacer
+       (no bias pins on its outer side) differs from the tile-level spacer.
+     - moderate
+     - The tile-level array is kit_abutment_tiles. kit_abutment_array stays for the macro, which
+       brings the end-spacer variant.
+     - Not built yet: pending rows ``cell:kit_abutment_tiles`` and ``cell:kit_abutment_array``.
+
+Findings of the third review's studies
+--------------------------------------
+
+The same review measured the landed cells (the extracted TX and receiver, the pad protection on
+the schematic at tt and ss) and read the process specification for the thick-oxide ratings.
+Four more faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The process specification rates the hv NMOS at VGS 3.3 V only for L of 0.6 um or more
+       (section 2.4). The TX cascodes are 40/0.45 um with their gate at iovdd once powered, and
+       the MOS capacitor that holds that gate sees iovdd, 3.6 V at the kit's highest I/O supply.
+       The overstress measurement rates only thin-oxide devices, so the sign-off does not see it.
+     - serious
+     - Cascodes at L 0.6 um or more, a cascode gate bias that keeps every hv VGS within 3.3 V at
+       iovdd 3.6 V, and hv devices rated by the measurement.
+     - TX rows tx_overstress_lv and tx_overstress_hv. Not built yet: pending rows
+       ``project:tx_overstress_lv`` and ``project:tx_overstress_hv``.
+   * - T2
+     - Counting the whole TX pad (170 fF of driver, 25 fF of bond pad and the doubled vss
+       diode, 245 fF before any clamp), an RC-timed hv clamp reached 4.25 V at ss with 717 fF.
+       At L 0.6 um a clamp needs about 2060 um at ss, about 706 fF by itself.
+     - serious
+     - A level-triggered drive (an hv PMOS from the pad onto the clamp gate, switched by a
+       two-diode detector, no timer). A 1400 um clamp at L 0.45 met both pad rows on the
+       schematic (3.70 V at ss, 592 fF). Its gate sits at 0 V in normal operation, so it is
+       judged as a conducting device (G4).
+     - spec rows pad_zap and pad_cap. Not built yet: pending rows ``iris:spec:pad_zap`` and
+       ``iris:spec:pad_cap``.
+   * - T3
+     - During a 0.67 A zap on an RX pad with vdd held only by 1 Mohm, vdd follows the pad through
+       the 50 ohm termination and the receiver's tail sees 2.5 to 3.2 V drain-source, over the
+       2.0 V row.
+     - serious
+     - The RX zap bench models what holds vdd in the ring as the kit draws it (G1). The macro
+       brings its own vdd-to-vss clamp where that still fails, and the input gates get secondary
+       protection where the bench still shows stress.
+     - the zap bench's RX rows. Not built yet: pending row ``project:zap_rx``.
+   * - T4
+     - Over 30 mismatch samples the extracted receiver's input offset has a standard deviation
+       of 5.0 mV at tt and 5.2 mV at ss, worst +18.5 mV at ss, and the three worst samples
+       resolve exactly 50 mV at ss, the locked limit with no margin.
+     - serious
+     - A DC offset row over 30 samples (3 sigma at most 10 mV at tt and ss) and a receiver sized
+       for it, with sensitivity on the worst samples as a study.
+     - the receiver's offset row. Not built yet: pending row ``project:rx_offset``.
+
+Review of the thick-oxide rating and pad plan
+---------------------------------------------
+
+The thick-oxide rating, the revised pad paragraphs and the TX rating work were reviewed by one
+reviewer with the requirements and the plan, on short schematic runs with the kit's models and
+the kit's I/O netlists. Five faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The RX zap fix put the kit's sg13g2_IOPadVdd between vdd and vss, but that cell clamps vdd
+       to iovss, and iovss reaches vss only through the antenna diodes of sg13g2_IOPadVss. With
+       the ring as drawn and PADP at 3.7 V, the receiver's tail sat at 3.27 V, over the 2.0 V
+       row. Only an ideal join gave 1.42 V.
+     - serious
+     - The RX zap bench models the ring as the kit draws it and runs the ideal join only as a
+       labelled second case. The macro brings its own vdd-to-vss clamp where the modelled case
+       fails.
+     - the zap bench's RX rows. Not built yet: pending row ``project:zap_rx``.
+   * - G2
+     - A cascode gate of about 2 V was suggested for the TX. At ss with an ideal 100 uA, a
+       40/0.6 um cascode then gives 2.82 mA (141 mV of swing), under both bias_tail and
+       tx_swing. 2.4 V gives 3.45 mA with 50 ohm legs, and 2.5 V is needed with the 75 ohm ss
+       termination.
+     - serious
+     - The gate is at least 2.5 V at iovdd 3.3 V and at most 3.3 V at 3.6 V, a divider of 0.76
+       to 0.92 of iovdd, judged in the tx bench at ss.
+     - the tx bench at ss with rows bias_tail, tx_swing and tx_overstress_hv. Not built yet:
+       pending rows ``project:tx_overstress_hv`` and ``iris:spec:bias_tail``.
+   * - G3
+     - The rule that every hv VGS stays within 3.3 V at iovdd 3.6 V fails any static CMOS stage
+       on the rail and the RC node of an hv clamp by construction. The kit's own IOPadIOVdd and
+       output pads break it too, while the lv rating was derived from the highest library
+       supply.
+     - serious
+     - At vddio 3.3 V every hv VGS stays within 3.3 V. At 3.6 V a gate tied to the rail may see
+       3.6 V, as in the kit's own characterised I/O cells, and that is reported. Kit
+       subcircuits in benches are reported by name, not judged.
+     - the hv clamp's steady bench and tx_overstress_hv. Not built yet: pending rows
+       ``iris:spec:hv_leak_tt`` and ``project:tx_overstress_hv``.
+   * - G4
+     - Three rules gave three verdicts on the one pad clamp that met both pad rows (1400 um, L
+       0.45, 3.48 V on its gate during the zap): outside the L rule, reported inside a
+       conduction window, unrated under the TX rating's measurement.
+     - serious
+     - One policy for both oxides. A device meant to conduct during a zap has its gate pairs
+       inside the window reported, and the L rule covers only gates that see iovdd in normal
+       operation.
+     - spec rows pad_zap and pad_cap. Not built yet: pending rows ``iris:spec:pad_zap`` and
+       ``iris:spec:pad_cap``. The same policy is applied to the clamp's events bench.
+   * - G5
+     - The TX's hv row judges only VGS in steady state, and hv drain-source stress comes only
+       from a zap, which the TX rating work left to the pad work.
+     - moderate
+     - hv drain-source stress is judged on the zap bench.
+     - the zap bench's rows. Not built yet: pending row ``project:zap_pad_path_ds``.

@@ -211,6 +211,20 @@ def measure(netlist, deck, raw, models=DEFAULT_MODELS, notes=None):
 
 # command line
 
+def measured(call, notes):
+    """The result of call, or None once its error is printed; the notes go to stderr either way."""
+    try:
+        result = call()
+    except StressError as error:
+        result = None
+        message = f"error: {error}"
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    if result is None:
+        print(message, file=sys.stderr)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m iris.measure.stress",
@@ -228,16 +242,9 @@ def main(argv=None):
         parser.error(f"figure name '{args.name}' is not a plain name")
 
     notes = []
-    try:
-        result = measure(args.netlist, args.deck, args.raw, args.models, notes)
-    except StressError as error:
-        for note in notes:
-            print(f"note: {note}", file=sys.stderr)
-        print(f"error: {error}", file=sys.stderr)
+    result = measured(lambda: measure(args.netlist, args.deck, args.raw, args.models, notes), notes)
+    if result is None:
         return 1
-
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
     print(f"{args.name} = {result.volts:.6f}")
     print(f"worst pair: {result.device} {result.pair} {result.volts:.6f} V")
     rated = sorted({reading.device.model for reading in result.readings})

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from iris.measure import finite_number
-from iris.measure.stress import DEFAULT_MODELS, PAIRS, StressError, flatten
+from iris.measure.stress import DEFAULT_MODELS, PAIRS, StressError, flatten, measured
 from iris.spice import GROUND, RawfileError, SpiceError, match_vectors, plot_vectors, read_circuit, transient_plot
 
 GATE_PAIRS = tuple(pair for pair in PAIRS if pair[0] == "g")
@@ -295,17 +295,10 @@ def main(argv=None):
     span = None if args.start is None and args.end is None else (args.start, args.end)
 
     notes = []
-    try:
-        result = measure_transient(args.netlist, args.deck, args.raw, span, args.window,
-                                   args.conducting, args.level, notes=notes)
-    except StressError as error:
-        for note in notes:
-            print(f"note: {note}", file=sys.stderr)
-        print(f"error: {error}", file=sys.stderr)
+    result = measured(lambda: measure_transient(args.netlist, args.deck, args.raw, span, args.window,
+                                                args.conducting, args.level, notes=notes), notes)
+    if result is None:
         return 1
-
-    for note in notes:
-        print(f"note: {note}", file=sys.stderr)
     print(f"{prefix}gate_v = {result.gate.volts:.6f}")
     print(f"{prefix}other_v = {result.other.volts:.6f}")
     if result.window_gate:

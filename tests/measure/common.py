@@ -58,3 +58,17 @@ def ngspice_in(folder, deck_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout + done.stderr
+
+
+def run_kit_deck(deck, files, folder):
+    """Copy the named cases into folder and run deck there beside the kit's .spiceinit."""
+    from iris import kit, spice
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
+    for name in files:
+        shutil.copy(case(name), folder / name)
+    try:
+        spice.run_ngspice(folder / deck, kit.kit_root(), timeout=120)
+    except spice.NgspiceError as error:
+        pytest.fail(str(error))

@@ -2,15 +2,14 @@
 
 import math
 import re
-import shutil
 
 import pytest
 
-from iris import kit, spice
+from iris import kit
 from iris.measure.stress import (
     KIT_LEAVES, PAIRS, THIN_OXIDE, StressError, flatten, main, measure, rate_devices)
-from iris.spice import NgspiceError, SpiceError, read_circuit, read_operating_point
-from tests.measure.common import case, figures, run_module
+from iris.spice import SpiceError, read_circuit, read_operating_point
+from tests.measure.common import case, figures, run_kit_deck, run_module
 
 
 # hand figures for stress_hand_tb.cir: inner nodes 2.3 V and 1.2 V from sources,
@@ -44,16 +43,6 @@ def circuits(tmp_path, deck_text, netlist_text):
     return read_circuit(deck, title=True), read_circuit(netlist)
 
 
-def run_ngspice(deck, files, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
-    for name in files:
-        shutil.copy(case(name), folder / name)
-    try:
-        spice.run_ngspice(folder / deck, kit.kit_root(), timeout=120)
-    except NgspiceError as error:
-        pytest.fail(str(error))
 
 
 # rating edge
@@ -528,7 +517,7 @@ def vector_values(path):
 @pytest.mark.parametrize("deck", list(STORED))
 def test_stored_rawfile_is_what_ngspice_writes(tmp_path, deck):
     inputs, rawfiles = STORED[deck]
-    run_ngspice(deck, [deck, *inputs], tmp_path)
+    run_kit_deck(deck, [deck, *inputs], tmp_path)
     for rawfile in rawfiles:
         fresh = vector_values(tmp_path / rawfile)
         stored = vector_values(case(rawfile))
@@ -539,7 +528,7 @@ def test_stored_rawfile_is_what_ngspice_writes(tmp_path, deck):
 
 
 def test_hand_calculation(tmp_path):
-    run_ngspice("stress_hand_tb.cir", ["stress_hand_tb.cir", "stress_hand_stack.spice"], tmp_path)
+    run_kit_deck("stress_hand_tb.cir", ["stress_hand_tb.cir", "stress_hand_stack.spice"], tmp_path)
     result = measure(case("stress_hand_stack.spice"), case("stress_hand_tb.cir"),
                      tmp_path / "stress_hand_op.raw")
 

@@ -1,16 +1,14 @@
 """Tests of the transient overstress measurement."""
 
 import re
-import shutil
 
 import numpy as np
 import pytest
 
-from iris import kit, spice
 from iris.measure.stress import StressError, flatten, measure
 from iris.measure.transient_stress import main, measure_transient, parse_selector, terminal_nodes
-from iris.spice import NgspiceError, read_circuit
-from tests.measure.common import case, edit_value, figures, run_module
+from iris.spice import read_circuit
+from tests.measure.common import case, edit_value, figures, run_kit_deck, run_module
 
 NETLIST = case("tstress_cell.spice")
 DECK = case("tstress_cell_tb.cir")
@@ -64,15 +62,6 @@ def write_raw(path, times, columns, points=None):
     return path
 
 
-def run_ngspice(deck, files, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the simulation cannot run")
-    for name in files:
-        shutil.copy(case(name), folder / name)
-    try:
-        spice.run_ngspice(folder / deck, kit.kit_root(), timeout=120)
-    except NgspiceError as error:
-        pytest.fail(str(error))
 
 
 # level edge
@@ -280,7 +269,7 @@ def test_rawfile_with_one_point(tmp_path):
      ("xdut.xa", "gs", 1.6, 5 * NS), HAND_XB_ABOVE),
 ])
 def test_hand_reading(tmp_path, windows, conducting, gate, window_gate, above):
-    run_ngspice("tstress_hand_tb.cir", ["tstress_hand_tb.cir", "tstress_hand.spice"], tmp_path)
+    run_kit_deck("tstress_hand_tb.cir", ["tstress_hand_tb.cir", "tstress_hand.spice"], tmp_path)
     result = measure_transient(case("tstress_hand.spice"), case("tstress_hand_tb.cir"),
                                tmp_path / "tstress_hand.raw", windows=windows, conducting=conducting)
 
@@ -301,7 +290,7 @@ def test_hand_reading(tmp_path, windows, conducting, gate, window_gate, above):
 
 
 def test_first_point_agrees_with_the_steady_reading(tmp_path):
-    run_ngspice("tstress_steady_tb.cir", ["tstress_steady_tb.cir", "tstress_steady.spice"], tmp_path)
+    run_kit_deck("tstress_steady_tb.cir", ["tstress_steady_tb.cir", "tstress_steady.spice"], tmp_path)
     steady = measure(case("tstress_steady.spice"), case("tstress_steady_tb.cir"), tmp_path / "tstress_steady_op.raw")
     result = measure_transient(case("tstress_steady.spice"), case("tstress_steady_tb.cir"),
                                tmp_path / "tstress_steady_tran.raw", span=(0, 1e-15))
