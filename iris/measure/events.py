@@ -48,7 +48,6 @@ class EventError(Exception):
 class Case:
     name: str
     deck: str
-    end: float
     powered: bool = True
     rated: bool = True
     temp: float = None
@@ -63,17 +62,17 @@ class Case:
 
 
 CASES = [
-    Case("recovery", "clamp_event_recovery.sp", 30e-6, window=(10e-9, 120e-9 + HOLD_LIMIT)),
-    Case("hbm", "clamp_event_hbm.sp", 4e-6, powered=False, current=None, extra=["hbm"]),
-    Case("hbm_ls", "clamp_event_hbm_ls.sp", 4e-6, powered=False, rated=False, current=None, extra=["hbm", "coil"]),
-    Case("cold", "clamp_event_cold.sp", 50e-6, powered=False, temp=-40),
-    Case("glitch", "clamp_event_glitch.sp", 2e-6),
-    Case("powerdown", "clamp_event_powerdown.sp", 5e-6),
-    Case("step", "clamp_event_step.sp", 10e-6),
+    Case("recovery", "clamp_event_recovery.sp", window=(10e-9, 120e-9 + HOLD_LIMIT)),
+    Case("hbm", "clamp_event_hbm.sp", powered=False, current=None, extra=["hbm"]),
+    Case("hbm_ls", "clamp_event_hbm_ls.sp", powered=False, rated=False, current=None, extra=["hbm", "coil"]),
+    Case("cold", "clamp_event_cold.sp", powered=False, temp=-40),
+    Case("glitch", "clamp_event_glitch.sp"),
+    Case("powerdown", "clamp_event_powerdown.sp"),
+    Case("step", "clamp_event_step.sp"),
 ]
 
 # fastest first, so the first that keeps the clamp off ends the search
-POWERUPS = [Case("powerup", "clamp_event_powerup.sp", 5e-6, powered=False, rated=False, rise=rise)
+POWERUPS = [Case("powerup", "clamp_event_powerup.sp", powered=False, rated=False, rise=rise)
             for rise in (100e-9, 700e-9, 1e-6)]
 
 HBM_NETWORK = 1.5e3
@@ -129,7 +128,7 @@ def write_deck(case, header, netlist, folder, saved=()):
 
 # waveforms
 
-def least_drive(time_points, vectors):
+def least_drive(vectors):
     """Least gate-source voltage of any stack device at each point; the sources sit on iovss (0 V),
     mid1 and mid2."""
     drives = [vectors["xdut.f"]]
@@ -157,7 +156,7 @@ def hbm_reading(released, start, end):
     """Span and windows of the HBM case: the window runs from the zap until the stack lets go, at
     most 2 us, and the reading ends 2 us after the release. A stack that never conducts has no
     window, and one that never lets go is read to the end of the run."""
-    if released is None:
+    if released is None or released <= start:
         return (start, end), []
     return (start, min(released + HOLD_LIMIT, end)), [(start, min(released, start + HOLD_LIMIT))]
 
@@ -217,7 +216,7 @@ def run_case(case, header, netlist, folder, kit, conducting=CONDUCTING):
         wanted.append(case.current)
     time_points, vectors = read_vectors(raw, wanted)
     vectors = {name[2:-1] if name.startswith("v(") else name: values for name, values in vectors.items()}
-    drive = least_drive(time_points, vectors)
+    drive = least_drive(vectors)
     released = release_time(time_points, drive)
     start, end = float(time_points[0]), float(time_points[-1])
 

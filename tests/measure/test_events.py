@@ -53,13 +53,13 @@ def test_drive_still_on_at_the_end_releases_there():
 ])
 def test_least_drive_takes_the_weakest_device(weak, least):
     vectors = drive_vectors(3, weak)
-    assert events.least_drive(np.arange(3.0), vectors) == pytest.approx(np.full(3, least))
+    assert events.least_drive(vectors) == pytest.approx(np.full(3, least))
 
 
 def test_bottom_gate_is_read_against_ground():
     vectors = drive_vectors(2)
     vectors["xdut.f"] = np.array([0.2, 1.0])
-    assert events.least_drive(np.arange(2.0), vectors) == pytest.approx([0.2, 1.0])
+    assert events.least_drive(vectors) == pytest.approx([0.2, 1.0])
 
 
 # HBM window
@@ -68,6 +68,10 @@ def test_hbm_window_runs_to_the_release():
     span, windows = events.hbm_reading(0.4 * US, 0.0, 4 * US)
     assert span == pytest.approx((0.0, 2.4 * US))
     assert windows == [pytest.approx((0.0, 0.4 * US))]
+
+
+def test_hbm_release_at_the_first_point_leaves_no_window():
+    assert events.hbm_reading(1e-12, 1e-12, 4 * US) == ((1e-12, 4 * US), [])
 
 
 def test_hbm_window_starts_at_the_first_point():
@@ -95,7 +99,7 @@ def test_network_current_is_read_across_the_resistor():
 # worst case
 
 def outcome(name, gate, ds, rated=True):
-    return Outcome(Case(name, "deck.sp", 1e-6, rated=rated), None, {"gate_v": gate, "ds_v": ds}, [], 0.0, 0)
+    return Outcome(Case(name, "deck.sp", rated=rated), None, {"gate_v": gate, "ds_v": ds}, [], 0.0, 0)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -158,7 +162,7 @@ def test_deck_without_its_rise_parameter_fails(tmp_path, monkeypatch):
     (tmp_path / "benches" / "bare.sp").write_text("* bare\nvrail iovdd 0 1\n.end\n")
     monkeypatch.setattr(events, "ROOT", tmp_path)
     with pytest.raises(EventError, match="has no .param rise line"):
-        events.write_deck(Case("powerup", "bare.sp", 1e-6, rise=1e-7), tmp_path / "h", tmp_path / "n", tmp_path)
+        events.write_deck(Case("powerup", "bare.sp", rise=1e-7), tmp_path / "h", tmp_path / "n", tmp_path)
 
 
 # device names
