@@ -393,7 +393,7 @@ def report(outcome):
         print(f"{label}_{name} = {value:.6g}")
     for line in outcome.lines:
         print(f"{label}: {line}")
-    print(f"{label}: {outcome.points} points, {outcome.seconds:.1f} s")
+    print(f"{label}: {outcome.result.devices} devices, {outcome.points} points, {outcome.seconds:.1f} s")
 
 
 if __name__ == "__main__":

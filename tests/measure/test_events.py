@@ -198,3 +198,12 @@ def test_missing_netlist_fails(tmp_path):
                       "--out", tmp_path, "--case", "glitch")
     assert done.returncode == 1
     assert "error: glitch:" in done.stderr and "none.spice" in done.stderr
+
+
+def test_report_prints_figures_and_the_run(capsys):
+    from types import SimpleNamespace
+
+    ran = Outcome(events.CASES[0], SimpleNamespace(devices=1003), {"gate_v": 1.5}, ["a line"], 12.34, 177)
+    events.report(ran)
+    assert capsys.readouterr().out.splitlines() == [
+        "recovery_gate_v = 1.5", "recovery: a line", "recovery: 1003 devices, 177 points, 12.3 s"]
