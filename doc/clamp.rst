@@ -711,7 +711,8 @@ Time
 ~~~~
 
 The events bench ran 1056 time points at tt and 1172 at ss in the sign-off run of commit
-8c80d70, 153 s and 166 s of CPU (each case's points and seconds are in its log). The HBM case
+8c80d70, 153 s and 166 s of CPU. Each case prints its device count, points and seconds, and
+``.ci/run`` shows those lines after the sign-off. The HBM case
 with the inductive network adds about 100 points and 20 s a corner. The whole spec stage took
 586 s against 630 s before the bench was added (commit ef69d72), both on an 8-core machine
 shared with other runs, so the difference is within the noise of the machine.
