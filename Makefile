@@ -47,7 +47,8 @@ views: lef template lib
 
 test: unit taps signoff
 
-unit:
+# the receiver's model tests read its extracted netlist
+unit: build/extracted/iris_rx.spice
 	$(PYTHON) -m pytest -q tests
 
 # every tie strip a whole kit ptap1 or ntap1

@@ -33,6 +33,7 @@ prints `signoff/pending` and the time each step took.
 | KLayout with its Python module | layout generators, the LEF writer and the tap-policy check |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | ngspice 45 | benches, one thread a run |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the Verilog models in the tests |
 | OpenROAD | a LEF test reads our abstracts with it |
 | Python 3.11 with pytest, spicelib, liberty-parser and numpy, pdftotext (poppler-utils) | own tools and their tests, rawfiles, reading our Liberty back, the template reader |
 
