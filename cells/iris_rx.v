@@ -1,4 +1,4 @@
-// iris_rx: Y follows PADP while the pair is complementary
+// iris_rx: Y follows PADP on a complementary pair, and is x with both inputs equal (a released or unpowered TX pair), where the cell holds no defined level
 `timescale 1ns / 1ps
 
 module iris_rx (PADP, PADN, IB, Y, VDD, VSS);
@@ -9,7 +9,7 @@ module iris_rx (PADP, PADN, IB, Y, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  assign Y = PADP;
+  assign Y = (PADP ^ PADN) ? PADP : 1'bx;
 
   // (rise, fall) from lib/iris_tt.lib, the table entry at slew 0.1 ns and load 0.02 pF
   specify

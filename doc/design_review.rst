@@ -556,3 +556,22 @@ the kit's I/O netlists. Five faults were found.
      - moderate
      - hv drain-source stress is judged on the zap bench.
      - the zap bench's rows. Not built yet: pending row ``project:zap_pad_path_ds``.
+
+Faults found in landed views
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With PADP equal to PADN, as a released TX pair gives, the receiver model gave Y = PADP,
+       while the extracted cell reads 0 at tt and ss, set only by its offset.
+     - moderate
+     - The model gives x for equal inputs.
+     - tests/cells/test_rx_model.py

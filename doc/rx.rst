@@ -9,6 +9,9 @@ common mode near vdd - 0.1 V and a differential swing of 400 mV peak to peak. Y 
 
    Y = PADP     (PADN is PADP's complement)
 
+With both inputs equal, as a released or unpowered TX pair gives, Y is not defined and the model
+gives x.
+
 Circuit
 -------
 
