@@ -43,3 +43,30 @@ def pin_labels(layout, cell):
             for shape in cell.shapes(index).each():
                 found.setdefault(shape.text_string, []).append((metal, shape.text_dpos))
     return found
+
+
+# M1.e in the SG13G2 layout rules (section 5.16): Metal1 beside a line wider than 0.3 um, over a
+# parallel run of more than 1.0 um, stands 0.22 um off
+WIDE_LINE = 0.3
+WIDE_RUN = 1.0
+WIDE_SPACE = 0.22
+
+
+def wide_line_spaces(layout, cell, layer):
+    """Each place where a piece of the layer stands nearer than M1.e to a line wider than 0.3 um.
+
+    Returns the offending edge pairs in um. A cell with nothing on the layer can't be judged and
+    raises ValueError.
+    """
+    metal = region(layout, cell, layer)
+    if metal.is_empty():
+        raise ValueError(f"{cell.name} has nothing on layer {layer[0]}/{layer[1]}")
+    dbu = layout.dbu
+    half = round(WIDE_LINE / 2 / dbu)
+    wide_edges = metal.sized(-half).sized(half).edges()
+    # runs of more than 1.0 um: the projection must reach one grid step past it
+    pairs = metal.space_check(round(WIDE_SPACE / dbu), False, db.Metrics.Projection, None,
+                              round(WIDE_RUN / dbu) + 1, None)
+    return [pair.to_dtype(dbu) for pair in pairs.each()
+            if not (db.Edges([pair.first]) & wide_edges).is_empty()
+            or not (db.Edges([pair.second]) & wide_edges).is_empty()]
