@@ -29,13 +29,18 @@ LEG_Y = 3.0
 WIDTH = 20.0
 HEIGHT = 49.25
 
-# head metal reaches past the kit's head, away from the body, for its vias
+# the VDD head's metal reaches past the kit's head, away from the body, for its vias
 HEAD_REACH = 1.93
 METAL5 = drawing("Metal5")
 
 # substrate ties on three sides
 VSS_STRIPS = ((0.5, 0.3, 19.5, 0.8), (0.5, 0.8, 1.0, 46.75), (19.0, 0.8, 19.5, 46.75))
 VSS_PIN = (0.5, 42.25, 1.0, 46.75)
+
+# Metal1 beside a line wider than 0.3 um, over a run of more than 1.0 um (M1.e in the SG13G2
+# layout rules): each pad head runs 6.46 um along the bottom strip's Metal1
+M1_WIDE_SPACE = 0.22
+PAD_HEAD_BOTTOM = VSS_STRIPS[0][3] + M1_WIDE_SPACE
 
 
 def build(layout):
@@ -59,8 +64,8 @@ def build(layout):
         low, high = heads[0].moved(db.DVector(x, LEG_Y)), heads[1].moved(db.DVector(x, LEG_Y))
 
         # pad head: Via1 below the head, Metal2 to Metal5 down to the bottom edge
-        pen.rect(METAL1, low.left, low.top - HEAD_REACH, low.right, low.top)
-        pcells.via_stack(pen, low.left, 1.0, low.right, low.top - 0.48, "Metal1", "Metal2")
+        pen.rect(METAL1, low.left, PAD_HEAD_BOTTOM, low.right, low.top)
+        pcells.via_stack(pen, low.left, PAD_HEAD_BOTTOM, low.right, low.top - 0.48, "Metal1", "Metal2")
         pcells.via_stack(pen, low.left, 0.0, low.right, low.top - 0.48, "Metal2", "Metal5")
         pen.label(net, "Metal5", low.left, 0.0, low.right, low.top - 0.48)
 
