@@ -44,7 +44,7 @@ Results
 The bench ``term`` holds both pads at the common mode of a driven pair (vdd - 0.1 V) and the
 centre tap at vdd, and takes each leg's resistance from its own current. r_ohm is the mean of the
 two, half the resistance between PADP and PADN through the tap. The figures come from
-the whole ``signoff run`` on the extracted cell at commit f754ee1, and the mismatch from the
+the whole ``signoff run`` on the extracted cell at commit ea5848e, and the mismatch from the
 same bench with 30 mismatch samples at tt in that run.
 
 .. list-table::
