@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 
 from iris.kit import ROOT
-from iris.layers import ROUTING, TEXT
+from iris.layers import METAL1, ROUTING, TEXT
 
 
 def new_layout():
@@ -52,15 +52,15 @@ WIDE_RUN = 1.0
 WIDE_SPACE = 0.22
 
 
-def wide_line_spaces(layout, cell, layer):
-    """Each place where a piece of the layer stands nearer than M1.e to a line wider than 0.3 um.
+def wide_line_spaces(layout, cell):
+    """Each place where a piece of Metal1 stands nearer than M1.e to a line wider than 0.3 um.
 
-    Returns the offending edge pairs in um. A cell with nothing on the layer can't be judged and
-    raises ValueError.
+    Returns the offending edge pairs in um. A cell with no Metal1 can't be judged and raises
+    ValueError.
     """
-    metal = region(layout, cell, layer)
+    metal = region(layout, cell, METAL1)
     if metal.is_empty():
-        raise ValueError(f"{cell.name} has nothing on layer {layer[0]}/{layer[1]}")
+        raise ValueError(f"{cell.name} has no Metal1")
     dbu = layout.dbu
     half = round(WIDE_LINE / 2 / dbu)
     wide_edges = metal.sized(-half).sized(half).edges()

@@ -25,7 +25,7 @@ def two_lines(first, second, space, run):
 
 def count(first, second, space, run):
     layout, cell = two_lines(first, second, space, run)
-    return len(wide_line_spaces(layout, cell, METAL1))
+    return len(wide_line_spaces(layout, cell))
 
 
 def test_space_just_under_the_rule_is_found():
@@ -61,12 +61,12 @@ def test_layout_without_metal1_fails():
     layout = new_layout()
     cell = layout.create_cell("empty")
     cell.shapes(layout.layer(*METAL1))
-    with pytest.raises(ValueError, match="nothing on layer 8/0"):
-        wide_line_spaces(layout, cell, METAL1)
+    with pytest.raises(ValueError, match="empty has no Metal1"):
+        wide_line_spaces(layout, cell)
 
 
 @pytest.mark.parametrize("name", cells.names())
 def test_cell_keeps_wide_line_space(name):
     layout = new_layout()
     cell = cells.generator(name).build(layout)
-    assert wide_line_spaces(layout, cell, METAL1) == []
+    assert wide_line_spaces(layout, cell) == []
